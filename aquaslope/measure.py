@@ -12,6 +12,7 @@ BASELINE_WINDOW = 20e-9
 SETTLE_BAND = 2e-3
 BASELINE_DELAY = 200e-9
 BIAS_TOLERANCE = 0.30
+RELEASE_WINDOW = 150e-9
 
 LOGIC_SIGNALS = ("q1", "q2", "ready", "timediff", "valid")
 SCHEDULE_KEYS = ("vdd", "ibias_op", "ibias_late", "ibias_sized")
@@ -306,6 +307,54 @@ def timediff_figures(waves, schedule, drops):
     return figures, notes
 
 
+def hit_figures(waves, schedule):
+    """TimeDIFF of every counted hit and the largest shaper move after a clamp release."""
+    figures, notes = timediff_figures(waves, schedule, False)
+    step, count = release_step(waves, schedule)
+    figures["release_step_mv"] = step * 1e3
+    figures["release_step_count"] = count
+    return figures, notes
+
+
+def release_step(waves, schedule):
+    """Return the largest move (V) of shaper_diff from its value at a clamp release, over every
+    release in the run, and the number of releases judged."""
+    time = waves.time
+    clamp = waves.column("clamp")
+    ready = waves.column("ready")
+    shaper = waves.column("shaper_diff")
+    level = schedule.vdd / 2
+
+    # A release is a clamp fall that ready follows before clamp rises again. The first reset after
+    # power-on also drops clamp for the compensate phase, which is not a release.
+    releases = []
+    for fall in crossings(time, clamp, level, rising=False):
+        rearm = first_crossing(time, ready, level, start=fall)
+        clamped = first_crossing(time, clamp, level, start=fall)
+        if rearm is not None and (clamped is None or rearm < clamped):
+            releases.append(fall)
+    if not releases:
+        raise MeasureError("no clamp release is followed by ready, so there is no release to judge")
+
+    largest = 0.0
+    for release in releases:
+        stop = release + RELEASE_WINDOW
+        later = [hit.time for hit in schedule.hits if hit.time > release]
+        if later:
+            stop = min(stop, later[0])
+        if stop > time[-1]:
+            raise MeasureError(f"the window after the clamp release at {release * 1e9:.3f} ns runs "
+                               f"to {stop * 1e9:.3f} ns, past the end of the waveforms at "
+                               f"{time[-1] * 1e9:.3f} ns")
+
+        reference = value_at(time, shaper, release)
+        first = bisect.bisect_right(time, release)
+        last = bisect.bisect_left(time, stop)
+        inside = shaper[first:last] + [value_at(time, shaper, stop)]
+        largest = max(largest, max(abs(value - reference) for value in inside))
+    return largest, len(releases)
+
+
 def _only_hit(schedule, bench):
     if len(schedule.hits) != 1:
         raise MeasureError(f"the {bench} bench expects one hit, schedule.txt lists {len(schedule.hits)}")
@@ -424,7 +473,7 @@ def _report(folder, measure, *options):
 
 
 def report_hit(folder):
-    _report(folder, timediff_figures, False)
+    _report(folder, hit_figures)
 
 
 def report_tdlow(folder):

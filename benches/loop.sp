@@ -1,4 +1,4 @@
-aquaslope loop: preamplifier loop gains, amplifying in both ranges and in reset
+aquaslope loop: preamplifier loop gains, amplifying in both ranges and in reset, gain and charge kept
 
 vdd vdd 0 {vdd}
 .include $ROOT/spice/csa.spice
@@ -8,28 +8,49 @@ xbias ibias_ota ibias_sh ibias_c1 ibias_c2 vcm_rst vcm_amp vcm_sh vdd 0 bias
 xload1 ibias_c1 ibias_c1 0 0 sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xload2 ibias_c2 ibias_c2 0 0 sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
-* OTA and network apart, with Middlebrook injection between them
-xota inp inn oa_p oa_n vcm cc ibias_ota vdd 0 ota
+* OTA and network apart, with Middlebrook injection between them for both loops
+xota inp inn oa_p oa_n vcm cm cc ibias_ota vdd 0 ota
 vinjp oa_p outp dc 0 ac 0
 vinjn oa_n outn dc 0 ac 0
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
-iinjcm 0 xota.cm dc 0 ac 0
-xnetwork inp inn outp outn rng nul fb vcm_rst vcm_amp vcm vdd 0 csa_network
+xnetwork inp inn outp outn rng nul fb vcm_rst vcm_amp vcm cm vdd 0 csa_network
 xshaper outp outn shaper_p shaper_n shr vcm_sh ibias_sh vdd 0 shaper
 
-* detector and dummy
+* detector, and dummy
+idet 0 det dc 0 ac 0
 rdet det inn 50
 cdet det 0 20p
 rdummy dum inp 50
 cdummy dum 0 20p
 
-* Bench inductors hold the DC point across each feedback switch. Amplifying, the source in
-* series holds the outputs at vcm_amp while the inputs stay at vcm_rst.
-lhold1 outp hold1 1G
-vshift1 hold1 inn dc {0.26 * vdd}
-lhold2 outn hold2 1G
-vshift2 hold2 inp dc {0.26 * vdd}
+* Cf replicas, read by a 1 A AC current, give the feedback capacitance at this corner
+icf_low 0 cf_low dc 0 ac 1
+xcf_low cf_low 0 cap_cmim w=7.25u l=7.25u
+rcf_low cf_low 0 1G
+icf_high 0 cf_high dc 0 ac 1
+xcf_high_a cf_high 0 cap_cmim w=7.25u l=7.25u
+xcf_high_b cf_high 0 cap_cmim w=8.9u l=8.9u
+rcf_high cf_high 0 1G
+
+* Bench inductors hold the DC point of the inputs at vcm_rst plus or minus half the output
+* difference, so the OTA keeps its own offset while its common mode cannot run into the second
+* stable state (inputs and outputs near vdd, pair off). The 100 kOhm lets the CMFB set the
+* common mode where the feedback switch is closed. vswing sets an output difference at DC for
+* the gain at the ends of the swing.
+ehold1 hold1 vcm_rst outp outn 0.5
+vswing1 hold1 swing1 dc 0
+rhold1 swing1 lh1 100k
+lhold1 lh1 inn 1G
+ehold2 hold2 vcm_rst outn outp 0.5
+vswing2 hold2 swing2 dc 0
+rhold2 swing2 lh2 100k
+lhold2 lh2 inp 1G
+
+* Soft clamps on the inputs take away the second stable state (inputs and outputs near vdd, pair
+* off), which the reset point otherwise falls into. Near the working point they carry under 0.1 nA.
+bclamp1 inn 0 i = 0.1 * 0.01 * ln(1 + exp((v(inn) - 0.5) / 0.01))
+bclamp2 inp 0 i = 0.1 * 0.01 * ln(1 + exp((v(inp) - 0.5) / 0.01))
 
 vrng rng 0 0
 vfb fb 0 0
@@ -37,23 +58,46 @@ vcc cc 0 0
 vnul nul 0 0
 vshr shr 0 0
 
-* Starting values at the reset point; the amplifying point is found from them as well.
-.nodeset v(inp)={0.2 * vdd} v(inn)={0.2 * vdd} v(oa_p)={0.2 * vdd} v(oa_n)={0.2 * vdd}
-+ v(outp)={0.2 * vdd} v(outn)={0.2 * vdd} v(hold1)={0.2 * vdd} v(hold2)={0.2 * vdd}
-+ v(xota.x1)=0.41 v(xota.x2)=0.41 v(xota.tail)=0.78 v(xota.vcmfb)=0.42 v(xota.cm)={0.1 * vdd}
-+ v(xota.s1)=0.18 v(xota.s2)=0.18 v(xota.nd)=0.18 v(xota.sa)=0.78 v(xota.sb)=0.78
-+ v(xota.ka1)={0.2 * vdd} v(xota.ka2)={0.2 * vdd} v(xota.za1)=0.41 v(xota.za2)=0.41
 
-* Gmin stepping ends in the second stable state (outputs at vdd), while stepping the sources
-* up from zero follows the power-up path into the working point.
-.options gminsteps=0 noopiter
+
 
 .control
+save all @n.xota.xmp1.nsg13_lv_pmos[vds] @n.xota.xmp1.nsg13_lv_pmos[vdss]
++ @n.xota.xmpt.nsg13_lv_pmos[vds] @n.xota.xmpt.nsg13_lv_pmos[vdss]
++ @n.xota.xmn1.nsg13_lv_nmos[vds] @n.xota.xmn1.nsg13_lv_nmos[vdss]
++ @n.xota.xmn3.nsg13_lv_nmos[vds] @n.xota.xmn3.nsg13_lv_nmos[vdss]
++ @n.xota.xmnc1.nsg13_lv_nmos[vds] @n.xota.xmnc1.nsg13_lv_nmos[vdss]
++ @n.xota.xmpc1.nsg13_lv_pmos[vds] @n.xota.xmpc1.nsg13_lv_pmos[vdss]
++ @n.xota.xmpf1a.nsg13_lv_pmos[vds] @n.xota.xmpf1a.nsg13_lv_pmos[vdss]
++ @n.xota.xm5.nsg13_lv_pmos[vds] @n.xota.xm5.nsg13_lv_pmos[vdss]
++ @n.xota.xm7.nsg13_lv_nmos[vds] @n.xota.xm7.nsg13_lv_nmos[vdss]
 op
 let supply = v(vdd)
 set supply_value = $&supply
 
-* amplifying, low range
+* headroom of the first stage, amplifying
+let hr_pair = 1000 * (abs(@n.xota.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xota.xmp1.nsg13_lv_pmos[vdss]))
+let hr_tail = 1000 * (abs(@n.xota.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xota.xmpt.nsg13_lv_pmos[vdss]))
+let hr_sink = 1000 * (@n.xota.xmn1.nsg13_lv_nmos[vds] - @n.xota.xmn1.nsg13_lv_nmos[vdss])
+let hr_sink_cmfb = 1000 * (@n.xota.xmn3.nsg13_lv_nmos[vds] - @n.xota.xmn3.nsg13_lv_nmos[vdss])
+let hr_ncasc = 1000 * (@n.xota.xmnc1.nsg13_lv_nmos[vds] - @n.xota.xmnc1.nsg13_lv_nmos[vdss])
+let hr_pcasc = 1000 * (abs(@n.xota.xmpc1.nsg13_lv_pmos[vds]) - abs(@n.xota.xmpc1.nsg13_lv_pmos[vdss]))
+let hr_source = 1000 * (abs(@n.xota.xmpf1a.nsg13_lv_pmos[vds]) - abs(@n.xota.xmpf1a.nsg13_lv_pmos[vdss]))
+set hr_pair_value = $&hr_pair
+set hr_tail_value = $&hr_tail
+set hr_sink_value = $&hr_sink
+set hr_sink_cmfb_value = $&hr_sink_cmfb
+set hr_ncasc_value = $&hr_ncasc
+set hr_pcasc_value = $&hr_pcasc
+set hr_source_value = $&hr_source
+let out_cm_amp_mv = 1000 * (v(oa_p) + v(oa_n)) / 2
+set out_cm_amp_mv_value = $&out_cm_amp_mv
+let fold_mv = 1000 * v(xota.f1)
+set fold_mv_value = $&fold_mv
+let x_mv = 1000 * v(xota.x1)
+set x_mv_value = $&x_mv
+
+* amplifying, low range: loop gain, OTA gain and charge kept
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 alter @vinjn[acphase] = 180
@@ -75,30 +119,57 @@ let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac fc_amp_low when tdb=0 fall=1
 meas ac ph_amp_low find tph at=fc_amp_low
-meas ac a0_db find {$amp_low_v}.a0 at=100k
+meas ac a0_db find {$amp_low_v}.a0 at=10k
 set a0_db_value = $&a0_db
 let pm_amp_low = 180 + ph_amp_low
 set pm_amp_low_value = $&pm_amp_low
+let fc_low_mhz = fc_amp_low / 1e6
+set fc_low_value = $&fc_low_mhz
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
-alter @iinjcm[acmag] = 1u
+
+alter @idet[acmag] = 1
+ac lin 1 100k 100k
+let kept = abs((v(outp) - v(outn)) * 2 * pi * 100k * (1 / abs(v(cf_low) * 2 * pi * 100k)))
+let kept_low_dc = 100 * kept
+set kept_low_dc_value = $&kept_low_dc
+let cf_low_ff = 1e15 / abs(v(cf_low) * 2 * pi * 100k)
+set cf_low_value = $&cf_low_ff
+let cf_high_ff = 1e15 / abs(v(cf_high) * 2 * pi * 100k)
+set cf_high_value = $&cf_high_ff
+alter @idet[acmag] = 0
+
+
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+alter @vinjn[acphase] = 0
 ac dec 40 10k 10G
-let tcm = -0.5 * (v(oa_p) + v(oa_n)) / 2 / v(xota.cm)
+let tv = -(v(oa_p) + v(oa_n)) / (v(outp) + v(outn))
+set cm_amp_v = $curplot
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1u
+alter @iinjn[acmag] = 1u
+alter @iinjn[acphase] = 0
+ac dec 40 10k 10G
+let idrive = i(vinjp) + i(vinjn)
+let ti = -idrive / (idrive + 2u)
+let tv = {$cm_amp_v}.tv
+let tcm = (tv * ti - 1) / (tv + ti + 2)
 let tcmdb = db(tcm)
 let tcmph = 180 / pi * cph(tcm)
 meas ac fc_cm_amp when tcmdb=0 fall=1
 meas ac ph_cm_amp find tcmph at=fc_cm_amp
 let pm_cm_amp_deg = 180 + ph_cm_amp
 set pm_cm_amp_deg_value = $&pm_cm_amp_deg
-op
-let tail_margin_mv = 1000 * ($supply_value - v(xota.tail) - @n.xota.xmpt.nsg13_lv_pmos[vdss])
-set tail_margin_mv_value = $&tail_margin_mv
-let out_cm_amp_mv = 1000 * (v(oa_p) + v(oa_n)) / 2
-set out_cm_amp_mv_value = $&out_cm_amp_mv
-alter @iinjcm[acmag] = 0
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vinjn[acphase] = 180
+alter @iinjn[acphase] = 180
 
 * amplifying, high range
 alter vrng dc = $supply_value
+op
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 ac dec 40 10k 10G
@@ -122,12 +193,43 @@ set pm_amp_high_value = $&pm_amp_high
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 
-* reset: feedback switch closed, reset compensation in
+alter @idet[acmag] = 1
+ac lin 1 100k 100k
+let kept = abs((v(outp) - v(outn)) * 2 * pi * 100k * (1 / abs(v(cf_high) * 2 * pi * 100k)))
+let kept_high_dc = 100 * kept
+set kept_high_dc_value = $&kept_high_dc
+alter @idet[acmag] = 0
+
+
+* gain at the ends of the output swing, 0.3 V a side
 alter vrng dc = 0
+alter vswing1 dc = 0.3
+alter vswing2 dc = -0.3
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+op
+ac lin 1 10k 10k
+let a0_up = db((v(oa_p) - v(oa_n)) / (v(inn) - v(inp)))
+set a0_up_value = $&a0_up
+alter vswing1 dc = -0.3
+alter vswing2 dc = 0.3
+op
+ac lin 1 10k 10k
+let a0_down = db((v(oa_p) - v(oa_n)) / (v(inn) - v(inp)))
+set a0_down_value = $&a0_down
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+
+* reset: feedback switch closed, reset compensation in
 alter vfb dc = $supply_value
 alter vcc dc = $supply_value
-alter vshift1 dc = 0
-alter vshift2 dc = 0
+alter vswing1 dc = 0
+alter vswing2 dc = 0
+op
+let in_cm_reset_mv = 1000 * (v(inp) + v(inn)) / 2
+set in_cm_reset_mv_value = $&in_cm_reset_mv
+let hr_tail_reset = 1000 * (abs(@n.xota.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xota.xmpt.nsg13_lv_pmos[vdss]))
+set hr_tail_reset_value = $&hr_tail_reset
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 ac dec 40 10k 10G
@@ -150,18 +252,28 @@ let pm_reset_deg = 180 + ph_reset
 set pm_reset_deg_value = $&pm_reset_deg
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
-alter @iinjcm[acmag] = 1u
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+alter @vinjn[acphase] = 0
 ac dec 40 10k 10G
-let tcm = -0.5 * (v(oa_p) + v(oa_n)) / 2 / v(xota.cm)
+let tv = -(v(oa_p) + v(oa_n)) / (v(outp) + v(outn))
+set cm_reset_v = $curplot
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1u
+alter @iinjn[acmag] = 1u
+alter @iinjn[acphase] = 0
+ac dec 40 10k 10G
+let idrive = i(vinjp) + i(vinjn)
+let ti = -idrive / (idrive + 2u)
+let tv = {$cm_reset_v}.tv
+let tcm = (tv * ti - 1) / (tv + ti + 2)
 let tcmdb = db(tcm)
 let tcmph = 180 / pi * cph(tcm)
 meas ac fc_cm_reset when tcmdb=0 fall=1
 meas ac ph_cm_reset find tcmph at=fc_cm_reset
 let pm_cm_reset_deg = 180 + ph_cm_reset
 set pm_cm_reset_deg_value = $&pm_cm_reset_deg
-op
-let in_cm_reset_mv = 1000 * (v(inp) + v(inn)) / 2
-set in_cm_reset_mv_value = $&in_cm_reset_mv
 
 let pm_low = $pm_amp_low_value
 let pm_high = $pm_amp_high_value
@@ -169,16 +281,37 @@ let pm_amp_deg = pm_low
 if pm_high < pm_low
   let pm_amp_deg = pm_high
 end
+let a0_low_end = $a0_up_value
+let a0_high_end = $a0_down_value
+let a0_swing_db = a0_low_end
+if a0_high_end < a0_low_end
+  let a0_swing_db = a0_high_end
+end
 echo "pm_amp_deg = $&pm_amp_deg"
 echo "pm_amp_low_deg = $pm_amp_low_value"
 echo "pm_amp_high_deg = $pm_amp_high_value"
 echo "pm_reset_deg = $pm_reset_deg_value"
 echo "pm_cm_amp_deg = $pm_cm_amp_deg_value"
 echo "pm_cm_reset_deg = $pm_cm_reset_deg_value"
+echo "fc_low_mhz = $fc_low_value"
 echo "a0_db = $a0_db_value"
-echo "tail_margin_mv = $tail_margin_mv_value"
+echo "a0_swing_db = $&a0_swing_db"
+echo "charge_kept_low_pct = $kept_low_dc_value"
+echo "charge_kept_high_pct = $kept_high_dc_value"
+echo "headroom_pair_mv = $hr_pair_value"
+echo "headroom_tail_mv = $hr_tail_value"
+echo "headroom_tail_reset_mv = $hr_tail_reset_value"
+echo "headroom_sink_mv = $hr_sink_value"
+echo "headroom_sink_cmfb_mv = $hr_sink_cmfb_value"
+echo "headroom_ncascode_mv = $hr_ncasc_value"
+echo "headroom_pcascode_mv = $hr_pcasc_value"
+echo "headroom_source_mv = $hr_source_value"
+echo "fold_mv = $fold_mv_value"
+echo "x_mv = $x_mv_value"
 echo "out_cm_amp_mv = $out_cm_amp_mv_value"
 echo "in_cm_reset_mv = $in_cm_reset_mv_value"
+echo "cf_low_ff = $cf_low_value"
+echo "cf_high_ff = $cf_high_value"
 .endc
 
 .end

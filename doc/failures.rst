@@ -171,3 +171,35 @@ nothing. The cause was the bias reference, whose current was still settling 400 
 ramp, so every offset in the chain moved after the comparators had stored the baseline. Fix in
 the benches: ``rst_n`` is released 600 ns after the ramp, and 9 of 10 samples then count both
 hits at tt. A faster settling of the reference after start-up is left open.
+
+Bias current followed temperature
+---------------------------------
+
+The first reference set its current as the PTAT difference of two Vgs over rppd, whose
+temperature coefficient is only 170 ppm/K. With the resistor corners added it ran 24% low at
+ss_cold and 44% high at ff_hot. Fix: the core runs in weak inversion over 8.1 kOhm of rsil,
+whose +3100 ppm/K nearly cancels the rise of UT. What is left is mostly the sheet spread of rsil
+(6.0 to 8.0 Ohm/sq), and the outputs stay between 8.5 and 11.5 uA at the corners and crossings.
+
+Bias reference slow to settle after start-up
+--------------------------------------------
+
+With 4 um long mirrors the PMOS gate node carried about 300 square microns of gate at 2.5 uA
+per branch, and the current settled 900 ns after the end of a 200 ns ramp at tt (1.06 us at
+ss_cold). Fix: 1 um long mirrors at 5 uA per branch, with two units per 10 uA output. The
+current now settles within 57 ns of the ramp's end at every corner and crossing, and within
+66 ns under mismatch.
+
+Bias current followed the supply
+--------------------------------
+
+In the first rsil core the drain of the degenerated NMOS sat one PMOS Vgs below vdd, and its
+DIBL raised the current by 12% from 1.08 to 1.32 V at tt. Fix: a cascode pair holds that drain
+at the level of the diode's drain, and the current now moves by 3 to 5% over the supply range.
+
+Bias settling judged against the other cell
+-------------------------------------------
+
+The ``bias`` bench compared the cell on the 1 us ramp with the operating point of the cell on
+the 200 ns ramp. Under mismatch the two cells draw differently, so ``settle_slow_ns`` found no
+settling in 8 of 10 samples at tt. Fix: each cell is judged against its own operating point.

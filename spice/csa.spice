@@ -1,12 +1,12 @@
 * Charge-sensitive preamplifier: OTA with its feedback network
 
 .subckt csa inp inn outp outn rng nul fb cc vcm_rst vcm_amp ibias vdd vss
-xota inp inn outp outn vcm cc ibias vdd vss ota
-xnetwork inp inn outp outn rng nul fb vcm_rst vcm_amp vcm vdd vss csa_network
+xota inp inn outp outn vcm cm cc ibias vdd vss ota
+xnetwork inp inn outp outn rng nul fb vcm_rst vcm_amp vcm cm vdd vss csa_network
 .ends csa
 
 * The loop benches break the differential loop between these two halves.
-.subckt csa_network inp inn outp outn rng nul fb vcm_rst vcm_amp vcm vdd vss
+.subckt csa_network inp inn outp outn rng nul fb vcm_rst vcm_amp vcm cm vdd vss
 
 * drivers
 xinvfb fbb fb vdd vss sg13g2_inv_1
@@ -26,11 +26,16 @@ xmrn2 kh2 rng outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 xmrp2 kh2 rngb outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrk2 kh2 rngb vcm_rst vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* feedback switches, about 150 ohm at ss_cold with the inputs near 0.25 V
-* The off switch leaks straight onto Cf, where 13 pA of mismatch between the sides would move
-* the shaper output by 25 mV in 100 ns, so L is 0.3 um rather than the minimum.
-xmfb1 outp fb inn vss sg13_lv_nmos w=40u l=0.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmfb2 outn fb inp vss sg13_lv_nmos w=40u l=0.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* feedback switches, each a T of two 60 ohm halves (ss_cold) with the middle held at vcm_rst while open
+* An open switch leaks several nA from the output into the input at ff_hot, and the mismatch of
+* that leakage ramps the shaper output by tens of mV per us. With the middle at vcm_rst the inner
+* half sees almost no drain-source voltage, so it leaks almost nothing.
+xmfo1 outp fb mid1 vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmfi1 mid1 fb inn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmfg1 mid1 fbb vcm_rst vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfo2 outn fb mid2 vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmfi2 mid2 fb inp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmfg2 mid2 fbb vcm_rst vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * null switch, and the pull of both inputs to vcm_rst
 * The pull keeps the OTA out of its second stable state (inputs and outputs at vdd). It acts
@@ -46,6 +51,13 @@ xmpull2 inp pull vcm_rst vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=
 xmvr vcm fb vcm_rst vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvan vcm fbb vcm_amp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvap vcm fb vcm_amp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* CMFB sense, half the output common mode
+xrs1 outp cm vss rppd w=0.5u l=192u b=0               ; 100 k
+xrs2 outn cm vss rppd w=0.5u l=192u b=0
+xrsd cm vss vss rppd w=0.5u l=96u b=0                 ; 50 k
+xcs1 outp cm cap_cmim w=5.1u l=5.1u                   ; speed-up, the OTA's CMFB gate is the bottom plate
+xcs2 outn cm cap_cmim w=5.1u l=5.1u
 
 * wire loads
 xw1 inp vss cparasitic c=50f

@@ -1,81 +1,101 @@
-* Preamplifier OTA: two-stage Miller, cascoded first-stage load, CMFB on the load, switched reset compensation
+* Preamplifier OTA: folded-cascode first stage, PMOS second stage, CMFB on the folding sinks
+* The CMFB sense divider sits in the CSA network, so the loop bench can break both loops at the outputs.
 
-.subckt ota inp inn outp outn vcm cc ibias vdd vss
+.subckt ota inp inn outp outn vcm cm cc ibias vdd vss
 
 * bias from the 10 uA reference
-xmnb ibias ibias vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u      ; 10 uA in one 2.5 um unit finger
-xmnb2 vbp ibias vss vss sg13_lv_nmos w=12.5u l=1u ng=5 as=2.75p ad=2.75p ps=17.2u pd=17.2u       ; 50 uA into the PMOS diode
-xmpb vbp vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u          ; unit 10 um fingers, same L as every PMOS source
-xmpcb vbnc vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u      ; 20 uA for the cascode bias
-xmncb vbnc vbnc ncb vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; cascode's current density
-xrcb ncb vss vss rppd w=0.5u l=19u b=0                                                           ; 0.2 V under the cascode source for the load's Vds
+xmnb ibias ibias vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u          ; 10 uA unit finger
+xmnb2 vbp ibias vss vss sg13_lv_nmos w=12.5u l=1u ng=5 as=2.75p ad=2.75p ps=17.2u pd=17.2u           ; 50 uA
+xmpb vbp vbp vdd vdd sg13_lv_pmos w=45u l=0.5u ng=3 as=10.8p ad=10.8p ps=61.44u pd=61.44u            ; gm/ID near 14 for every PMOS source
+xmpn vbnu vbp vdd vdd sg13_lv_pmos w=45u l=0.5u ng=3 as=10.8p ad=10.8p ps=61.44u pd=61.44u          ; 50 uA
+xmpnc vbn vbpc vbnu vdd sg13_lv_pmos w=45u l=0.5u ng=3 as=10.8p ad=10.8p ps=61.44u pd=61.44u         ; cascode gives it the folding sources' drain voltage
+xmnnc vbn vbnc nvb vss sg13_lv_nmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u          ; cascode replica holds nvb at the folding level
+xmnn nvb vbn vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                 ; sinks' density, L of 2 um for output resistance
+xmpcb vbnc vbp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u          ; 20 uA
+xmncb vbnc vbnc ncb vss sg13_lv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u            ; cascode's density
+xrcb ncb vss vss rppd w=0.5u l=34u b=0                                                               ; 0.35 V puts the folding nodes near 0.33 V
+xrpb vdd vbpr vss rppd w=0.5u l=19u b=0                                                              ; 0.2 V for the folding sources
+xmppb vbpc vbpc vbpr vdd sg13_lv_pmos w=18u l=0.3u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u        ; PMOS cascode's density
+xmnpb vbpc ibias vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u             ; 20 uA
+xmpk vpark vpark vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u        ; second stage's density, so vpark is the quiescent level of x
+xmnk vpark ibias vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u             ; 20 uA
 
 * input pair and tail
-xmpt tail vbp vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75 as=144p ad=144p ps=788.8u pd=788.8u       ; 1.25 mA, Vdsat 0.16 V leaves 0.14 V at ss_cold
-xmp1 x1 inp tail vdd sg13_lv_pmos w=800u l=1u ng=40 as=158p ad=152p ps=855.8u pd=815.2u      ; gm 10 mS at gm/ID 16, L of 1 um for gain
-xmp2 x2 inn tail vdd sg13_lv_pmos w=800u l=1u ng=40 as=158p ad=152p ps=855.8u pd=815.2u
+xmpt tail vbp vdd vdd sg13_lv_pmos w=720u l=0.5u ng=48 as=141.3p ad=136.8p ps=768.8u pd=738.2u       ; 0.8 mA
+xmp1 f1 inp tail vdd sg13_lv_pmos w=1080u l=0.5u ng=54 as=211.2p ad=205.2p ps=1141u pd=1101u         ; gm near 8 mS in weak inversion, gate near 3.7 pF
+xmp2 f2 inn tail vdd sg13_lv_pmos w=1080u l=0.5u ng=54 as=211.2p ad=205.2p ps=1141u pd=1101u
 
-* cascoded NMOS load, wholly set by the CMFB
-* With the feedback switch closed, inputs and outputs share one common mode, and the loop has a
-* second stable state with both at vdd and the pair off. The CSA's null switches tie the inputs
-* to vcm_rst on every reset, which pulls the OTA out of it.
-xmnc1 x1 vbnc s1 vss sg13_lv_nmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u    ; gm/ID 16 keeps x1 in range at ff_hot
-xmnc2 x2 vbnc s2 vss sg13_lv_nmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xmn3 s1 vcmfb vss vss sg13_lv_nmos w=150u l=0.5u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u      ; 625 uA, 50 units against the CMFB diode's 8
-xmn4 s2 vcmfb vss vss sg13_lv_nmos w=150u l=0.5u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
+* folding sinks, fixed part and CMFB part
+xmn1 f1 vbn vss vss sg13_lv_nmos w=78u l=2u ng=8 as=17.7p ad=14.8p ps=101.6u pd=81.04u              ; 0.4 mA
+xmn2 f2 vbn vss vss sg13_lv_nmos w=78u l=2u ng=8 as=17.7p ad=14.8p ps=101.6u pd=81.04u
+xmn3 f1 vcmfb vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u          ; 0.2 mA, twice the CMFB diode, short to keep the mirror pole high
+xmn4 f2 vcmfb vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+
+* cascodes around the first-stage outputs
+xmnc1 x1 vbnc f1 vss sg13_lv_nmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u             ; 0.2 mA at gm/ID 14
+xmnc2 x2 vbnc f2 vss sg13_lv_nmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
+xmpc1 x1 vbpc u1 vdd sg13_lv_pmos w=180u l=0.3u ng=12 as=38.7p ad=34.2p ps=215.2u pd=184.6u
+xmpc2 x2 vbpc u2 vdd sg13_lv_pmos w=180u l=0.3u ng=12 as=38.7p ad=34.2p ps=215.2u pd=184.6u
+* Each folding source is two halves, one gated by each first-stage output. For a difference
+* their currents cancel, so the outputs keep their high resistance, while for the common mode
+* they act as a diode and hold x1 and x2 one gate-source voltage under vdd.
+xmpf1a u1 x1 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u           ; 0.2 mA folding current, second stage's density
+xmpf1b u1 x2 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
+xmpf2a u2 x1 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
+xmpf2b u2 x2 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
 
 * second stage
-xmn5 outp x1 vss vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u      ; 0.6 mA, gm 6 mS, L of 1 um for gain
-xmn6 outn x2 vss vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
-xmp7 outp vbp vdd vdd sg13_lv_pmos w=360u l=0.5u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u   ; 0.6 mA, 12 times the PMOS diode
-xmp8 outn vbp vdd vdd sg13_lv_pmos w=360u l=0.5u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u
+xm5 outp x1 vdd vdd sg13_lv_pmos w=300u l=0.5u ng=20 as=61.5p ad=57p ps=338.2u pd=307.6u               ; 0.5 mA, gm 6 mS, gm/ID near 12
+xm6 outn x2 vdd vdd sg13_lv_pmos w=300u l=0.5u ng=20 as=61.5p ad=57p ps=338.2u pd=307.6u
+xm7 outp vbn vss vss sg13_lv_nmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u                ; 0.5 mA load
+xm8 outn vbn vss vss sg13_lv_nmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
 
 * Miller compensation, always in
-xrz1 x1 z1 vss rppd w=2u l=1.2u b=0                  ; about 1/gm5
-xcc1 z1 outp cap_cmim w=16.3u l=16.3u                 ; 0.4 pF
-xrz2 x2 z2 vss rppd w=2u l=1.2u b=0
-xcc2 z2 outn cap_cmim w=16.3u l=16.3u
+xrz1 x1 z1 vss rppd w=2u l=2.3u b=0                  ; 300 ohm, about 2/gm5
+xcc1 z1 outp cap_cmim w=6.3u l=6.3u                   ; 60 fF, the devices add about 0.25 pF
+xrz2 x2 z2 vss rppd w=2u l=2.3u b=0
+xcc2 z2 outn cap_cmim w=6.3u l=6.3u
 
-* Reset compensation, switched in by cc. The capacitor hangs from x through its nulling
-* resistor, and while out its free plate is parked at its own output's level through 200 k.
-* Parking it at vcm instead dumped 1 pC into vcm_amp at every release.
+* reset compensation, switched in by cc
+* The first-stage plate is cut by a wide PMOS alone. x sits one PMOS gate-source voltage under
+* vdd, where an NMOS switch is off at every corner and the PMOS has little drive at ss_cold, so
+* its 100 to 300 ohm are part of the nulling resistance. While out, both plates are cut and drift through
+* 1 MOhm devices to the levels they meet again, so neither node is kicked.
 xinv ccb cc vdd vss sg13g2_inv_1
-xrza1 x1 za1 vss rppd w=2u l=7.7u b=0                 ; 1 k nulling resistor, its left-half-plane zero leads the reset loop
-xcca1 za1 ka1 cap_cmim w=57.7u l=57.7u                ; 5 pF
-xmsa1 ka1 cc outp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmsb1 ka1 ccb outp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrka1 ka1 outp vss rppd w=0.5u l=385u b=0             ; 200 k, 1 us with the capacitor
-xrza2 x2 za2 vss rppd w=2u l=7.7u b=0
-xcca2 za2 ka2 cap_cmim w=57.7u l=57.7u
-xmsa2 ka2 cc outn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmsb2 ka2 ccb outn vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrka2 ka2 outn vss rppd w=0.5u l=385u b=0
+xmsx1 x1 ccb ra1 vdd sg13_lv_pmos w=400u l=0.13u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+xrza1 ra1 rb1 vss rppd w=2u l=4u b=0                  ; 520 ohm
+xcca1 rb1 rc1 cap_cmim w=97u l=97u                    ; 14 pF
+xmson1 rc1 cc outp vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmsop1 rc1 ccb outp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmpk1 rb1 ccb vpark vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmqk1 rc1 ccb vcm vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsx2 x2 ccb ra2 vdd sg13_lv_pmos w=400u l=0.13u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+xrza2 ra2 rb2 vss rppd w=2u l=4u b=0
+xcca2 rb2 rc2 cap_cmim w=97u l=97u
+xmson2 rc2 cc outn vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmsop2 rc2 ccb outn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmpk2 rb2 ccb vpark vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmqk2 rc2 ccb vcm vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* CMFB sense and reference, both halved so a PMOS pair works at either reference
-xrs1 outp cm vss rppd w=0.5u l=192u b=0               ; 100 k
-xrs2 outn cm vss rppd w=0.5u l=192u b=0
-xrsd cm vss vss rppd w=0.5u l=96u b=0                 ; 50 k
-xcs1 outp cm cap_cmim w=5.1u l=5.1u                   ; speed-up, the pair's gate is the bottom plate
-xcs2 outn cm cap_cmim w=5.1u l=5.1u
+* CMFB reference, halved as the sense is, so a PMOS pair works at either level
 xrrt vcm ref vss rppd w=0.5u l=192u b=0               ; 100 k, half the reference load
 xrrb ref vss vss rppd w=0.5u l=192u b=0
 xcrt vcm ref cap_cmim w=5.1u l=5.1u
 xcrb ref vss cap_cmim w=1.5u l=1.5u
 
-* CMFB amplifier, degenerated to keep its loop near 40 MHz
-xmpct1 sa vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u     ; 100 uA, a low mirror ratio keeps the vcmfb pole high
-xmpct2 sb vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-xrdeg sa sb vss rppd w=0.5u l=29u b=0                 ; 15 k sets the CMFB transconductance
-* The reset compensation slows the common-mode loop fivefold, so cc also shunts the
-* degeneration to keep the reset common mode settling within the reset.
+* CMFB amplifier
+xmpct1 sa vbp vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u          ; 100 uA
+xmpct2 sb vbp vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
+xrdeg sa sb vss rppd w=0.5u l=3.85u b=0               ; 2 k sets the CMFB transconductance
+* The reset compensation slows the common-mode loop, so cc also shunts the degeneration.
 xmdeg sa ccb dg vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrdeg2 dg sb vss rppd w=0.5u l=3.85u b=0              ; 2 k
-xmpc vcmfb cm sa vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u        ; wide, so the tail keeps 0.2 V at ss_cold in amplifying
+xmpc vcmfb cm sa vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
 xmpr dump ref sb vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
-xmndc vcmfb vbnc nd vss sg13_lv_nmos w=24u l=0.3u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u    ; cascode replica puts nd at the level of s1
-xmnd nd vcmfb vss vss sg13_lv_nmos w=24u l=0.5u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u      ; 100 uA, ratio 6.25 follows the PMOS finger counts
-xmndc2 dump vbnc nd2 vss sg13_lv_nmos w=24u l=0.3u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xmnd2 nd2 dump vss vss sg13_lv_nmos w=24u l=0.5u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+xmndc vcmfb vbnc nd vss sg13_lv_nmos w=45u l=1u ng=3 as=10.8p ad=10.8p ps=61.44u pd=61.44u          ; cascode replica puts nd at the folding level
+xmnd nd vcmfb vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u           ; 100 uA
+xmndc2 dump vbnc nd2 vss sg13_lv_nmos w=45u l=1u ng=3 as=10.8p ad=10.8p ps=61.44u pd=61.44u
+xmnd2 nd2 dump vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * wire loads
 xw1 x1 vss cparasitic c=20f
@@ -83,5 +103,7 @@ xw2 x2 vss cparasitic c=20f
 xw3 outp vss cparasitic c=30f
 xw4 outn vss cparasitic c=30f
 xw5 tail vss cparasitic c=20f
+xw6 f1 vss cparasitic c=20f
+xw7 f2 vss cparasitic c=20f
 
 .ends ota

@@ -19,6 +19,10 @@ VDD = 1.2
 EDGE = 0.2 * NS
 SIGNALS = ("q1", "q2", "ready", "timediff", "valid")
 
+# clamp held from 10 ns and released at 40 ns, before ready, with a flat shaper output
+POWER_ON_CLAMP = (10 * NS, 40 * NS)
+QUIET_RELEASE = {"release_step_mv": 0.0, "release_step_count": 1}
+
 
 # Synthetic channel
 
@@ -44,8 +48,11 @@ def logic(when, toggles):
     return VDD * level
 
 
-def write_run(folder, hits, edges, end, step=1 * NS, analog=None, extra=()):
-    """Write waves.txt and schedule.txt for hits [(time, charge)] and per-hit edge dicts."""
+def write_run(folder, hits, edges, end, step=1 * NS, analog=None, extra=(), clamp=POWER_ON_CLAMP):
+    """Write waves.txt and schedule.txt for hits [(time, charge)] and per-hit edge dicts.
+
+    clamp lists its own toggle times, or is None to leave its column out.
+    """
     toggles = {name: [] for name in SIGNALS}
     toggles["ready"].append(50 * NS)
     for edge in edges:
@@ -53,6 +60,11 @@ def write_run(folder, hits, edges, end, step=1 * NS, analog=None, extra=()):
             toggles[name] += edge.get(name, [])
     for name in SIGNALS:
         toggles[name].sort()
+    logic_names = SIGNALS
+    if clamp is not None:
+        toggles["clamp"] = sorted(clamp)
+        logic_names += ("clamp",)
+    analog = analog or (lambda when: 0.0)
 
     grid = {round(k * step, 15) for k in range(int(end / step) + 1)}
     for times in toggles.values():
@@ -60,12 +72,10 @@ def write_run(folder, hits, edges, end, step=1 * NS, analog=None, extra=()):
             grid.update(round(toggle + side * EDGE / 2, 15) for side in (-1, 1))
     grid = sorted(when for when in grid if 0 <= when <= end)
 
-    names = ["time"] + [f"v({name})" for name in SIGNALS] + (["shaper_diff"] if analog else [])
+    names = ["time"] + [f"v({name})" for name in logic_names] + ["shaper_diff"]
     lines = ["".join(f" {name:<16}" for name in names)]
     for when in grid:
-        row = [when] + [logic(when, toggles[name]) for name in SIGNALS]
-        if analog:
-            row.append(analog(when))
+        row = [when] + [logic(when, toggles[name]) for name in logic_names] + [analog(when)]
         lines.append("".join(f" {value: .8e}" for value in row))
     (folder / "waves.txt").write_text("\n".join(lines) + "\n")
 
@@ -172,7 +182,7 @@ def test_late_q2_is_a_timeout(tmp_path, capsys):
     edge["timediff"] = [edge["q1"][0], edge["q1"][0] + 80 * NS]
     write_run(tmp_path, hits, [edge], end=500 * NS)
     figures, notes = run_report(tmp_path, measure.report_hit, capsys)
-    assert figures == {"hits": 0}
+    assert figures == {"hits": 0, **QUIET_RELEASE}
     assert "timeout" in notes
 
 
@@ -184,7 +194,7 @@ def test_swapped_edges_not_counted(tmp_path, capsys):
     edge["timediff"] = []
     write_run(tmp_path, hits, [edge], end=500 * NS)
     figures, notes = run_report(tmp_path, measure.report_hit, capsys)
-    assert figures == {"hits": 0}
+    assert figures == {"hits": 0, **QUIET_RELEASE}
     assert "q2 rose before q1" in notes
 
 
@@ -206,7 +216,7 @@ def test_pulse_cut_short_with_valid_low_not_counted(tmp_path, capsys):
     edge["valid"] = []
     write_run(tmp_path, [(200 * NS, 4 * FC)], [edge], end=500 * NS)
     figures, notes = run_report(tmp_path, measure.report_hit, capsys)
-    assert figures == {"hits": 0}
+    assert figures == {"hits": 0, **QUIET_RELEASE}
     assert "valid stayed low" in notes
 
 
@@ -215,7 +225,7 @@ def test_pulse_width_off_by_a_nanosecond_not_counted(tmp_path, capsys):
     edge["timediff"][1] -= 1 * NS
     write_run(tmp_path, [(200 * NS, 4 * FC)], [edge], end=500 * NS)
     figures, notes = run_report(tmp_path, measure.report_hit, capsys)
-    assert figures == {"hits": 0}
+    assert figures == {"hits": 0, **QUIET_RELEASE}
     assert "timediff pulse" in notes
 
 
@@ -292,6 +302,119 @@ def test_ready_unprinted_when_hit_not_counted(tmp_path, capsys):
     assert figures["hits"] == 0 and "ready_ns" not in figures
     assert "baseline_mv" in figures
     assert "ready_ns not printed" in notes
+
+
+# Clamp release
+
+def kick(release, size, tau=10 * NS):
+    """Alpha pulse that starts at the release and peaks at size one tau later."""
+    def value(when):
+        x = (when - release) / tau
+        return size * x * math.exp(1 - x) if x > 0 else 0.0
+    return value
+
+
+def pulse(start, stop, size):
+    return lambda when: size if start < when < stop else 0.0
+
+
+def release_run(folder, releases, moves, hits=(900 * NS,), end=1000 * NS):
+    """Clamp held for 20 ns before each release, shaper_diff at 3 mV plus the moves."""
+    clamp = [toggle for release in releases for toggle in (release - 20 * NS, release)]
+    rearm = {"ready": [toggle for release in releases for toggle in (release - 20 * NS, release + 5 * NS)]}
+
+    def analog(when):
+        return 3e-3 + sum(move(when) for move in moves)
+
+    write_run(folder, [(time, 4 * FC) for time in hits], [rearm], end=end, analog=analog, clamp=clamp)
+    return measure.release_step(*measure.read_run(folder))
+
+
+def hit_with_release(folder):
+    """One 10 ns hit at 200 ns, its reset released at 313 ns with a 7.5 mV kick."""
+    edge = events(200 * NS, 10 * NS)
+    release = edge["ready"][1] - 5 * NS
+    moves = [pulse(210 * NS, 290 * NS, 0.4), kick(release, 7.5e-3)]
+
+    def analog(when):
+        return 3e-3 + sum(move(when) for move in moves)
+
+    write_run(folder, [(200 * NS, 4 * FC)], [edge], end=500 * NS, analog=analog,
+              clamp=POWER_ON_CLAMP + (250 * NS, release))
+
+
+def test_release_step_after_hit(tmp_path, capsys):
+    hit_with_release(tmp_path)
+    figures, _ = run_report(tmp_path, measure.report_hit, capsys)
+    assert figures["hits"] == 1
+    assert figures["td_ns_1"] == pytest.approx(10, abs=1e-3)
+    assert figures["release_step_count"] == 2
+    assert figures["release_step_mv"] == pytest.approx(7.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("sizes", [(4e-3, 9e-3), (9e-3, 4e-3)])
+def test_larger_of_two_releases(tmp_path, sizes):
+    releases = (100 * NS, 400 * NS)
+    step, count = release_run(tmp_path, releases, [kick(*pair) for pair in zip(releases, sizes)])
+    assert count == 2
+    assert step / 1e-3 == pytest.approx(9, abs=1e-6)
+
+
+def test_next_hit_ends_release_window(tmp_path):
+    # The data end before the full 150 ns, which is fine because the hit ends the window first.
+    moves = [kick(300 * NS, 2e-3), kick(340 * NS, 50e-3)]
+    step, count = release_run(tmp_path, [300 * NS], moves, hits=(340 * NS,), end=420 * NS)
+    assert count == 1
+    assert step / 1e-3 == pytest.approx(2, abs=1e-6)
+
+
+def test_move_after_window_not_counted(tmp_path):
+    moves = [kick(100 * NS, 2e-3), kick(252 * NS, 20e-3)]
+    step, count = release_run(tmp_path, [100 * NS], moves)
+    assert count == 1
+    assert step / 1e-3 == pytest.approx(2, abs=1e-6)
+
+
+def test_negative_move_counts_by_size(tmp_path):
+    releases = (100 * NS, 400 * NS)
+    step, _ = release_run(tmp_path, releases, [kick(100 * NS, 2e-3), kick(400 * NS, -6e-3)])
+    assert step / 1e-3 == pytest.approx(6, abs=1e-6)
+
+
+def test_hit_report_without_clamp_raises(tmp_path, capsys):
+    write_run(tmp_path, [(200 * NS, 4 * FC)], [events(200 * NS, 10 * NS)], end=500 * NS, clamp=None)
+    with pytest.raises(MeasureError, match="v\\(clamp\\)"):
+        measure.report_hit(tmp_path)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("clamp", [(), (10 * NS,)])
+def test_no_release_raises(tmp_path, clamp):
+    write_run(tmp_path, [(200 * NS, 4 * FC)], [events(200 * NS, 10 * NS)], end=500 * NS, clamp=clamp)
+    with pytest.raises(MeasureError, match="no release"):
+        measure.report_hit(tmp_path)
+
+
+def test_clamp_drop_without_rearm_is_no_release(tmp_path):
+    # clamp drops for the compensate phase of the first reset and rises again before ready
+    clamp = (10 * NS, 20 * NS, 25 * NS, 40 * NS)
+    kick_in_reset = kick(20 * NS, 30e-3)
+    write_run(tmp_path, [(200 * NS, 4 * FC)], [], end=300 * NS, analog=kick_in_reset, clamp=clamp)
+    step, count = measure.release_step(*measure.read_run(tmp_path))
+    assert count == 1
+    assert step / 1e-3 == pytest.approx(30 * 2 * math.exp(-1), abs=0.01)
+
+
+def test_release_window_past_end_raises(tmp_path):
+    with pytest.raises(MeasureError, match="past the end"):
+        release_run(tmp_path, [900 * NS], [kick(900 * NS, 2e-3)], hits=(500 * NS,))
+
+
+def test_garbled_release_waves_raise(tmp_path):
+    (tmp_path / "waves.txt").write_text((CASES / "release_waves_garbled.txt").read_text())
+    (tmp_path / "schedule.txt").write_text("vdd 1.2\nhit 1e-10 4e-15\n")
+    with pytest.raises(MeasureError, match="line 4: '6.0O000000e-01' is not a number"):
+        measure.report_hit(tmp_path)
 
 
 # Start-up
@@ -415,8 +538,19 @@ def test_post_dispatch(tmp_path):
                             env=environment, capture_output=True, text=True)
     assert result.returncode == 0
     assert "td_drop_min_ns = 2.5" in result.stdout.splitlines()
+    assert "release_step" not in result.stdout
 
     (tmp_path / "schedule.txt").unlink()
     result = subprocess.run([sys.executable, "-m", "aquaslope.post", "tdhigh"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_post_hit_prints_release_step(tmp_path):
+    hit_with_release(tmp_path)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "aquaslope.post", "hit"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert "release_step_mv = 7.5" in lines and "release_step_count = 2" in lines
