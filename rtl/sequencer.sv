@@ -13,7 +13,7 @@ module sequencer #(
     parameter int COMPENSATE_CYCLES = 2,
     parameter int NULL_CYCLES = 1,
     parameter int FEEDBACK_CYCLES = 4,
-    parameter int SETTLE_CYCLES = 5,
+    parameter int SETTLE_CYCLES = 10,
     parameter int OPEN_CYCLES = 1,
     parameter int RELEASE_CYCLES = 5,
     parameter int ARM_CYCLES = 1
@@ -124,8 +124,8 @@ module sequencer #(
             COMPENSATE:  next_switches = 6'b100000;
             NULL_INPUTS: next_switches = 6'b110111;
             FEEDBACK:    next_switches = 6'b111111;
-            SETTLE:      next_switches = 6'b101111;
-            OPEN:        next_switches = 6'b100111;
+            SETTLE:      next_switches = 6'b101011;
+            OPEN:        next_switches = 6'b100011;
             RELEASE:     next_switches = 6'b000011;
             POWER_ON:    next_switches = RESET_POSITION;
             default:     next_switches = 6'b000000;

@@ -26,10 +26,13 @@ xmp1 f1 inp tail vdd sg13_lv_pmos w=1080u l=0.5u ng=54 as=211.2p ad=205.2p ps=11
 xmp2 f2 inn tail vdd sg13_lv_pmos w=1080u l=0.5u ng=54 as=211.2p ad=205.2p ps=1141u pd=1101u
 
 * folding sinks, fixed part and CMFB part
+* The CMFB part changes its current when the output common mode steps between reset and
+* amplifying, and the mismatch of that change reaches the input as an offset step. Its devices
+* are long and wide for matching.
 xmn1 f1 vbn vss vss sg13_lv_nmos w=78u l=2u ng=8 as=17.7p ad=14.8p ps=101.6u pd=81.04u              ; 0.4 mA
 xmn2 f2 vbn vss vss sg13_lv_nmos w=78u l=2u ng=8 as=17.7p ad=14.8p ps=101.6u pd=81.04u
-xmn3 f1 vcmfb vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u          ; 0.2 mA, twice the CMFB diode, short to keep the mirror pole high
-xmn4 f2 vcmfb vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xmn3 f1 vcmfb vss vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u             ; 0.2 mA, twice the CMFB diode
+xmn4 f2 vcmfb vss vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 
 * cascodes around the first-stage outputs
 xmnc1 x1 vbnc f1 vss sg13_lv_nmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u             ; 0.2 mA at gm/ID 14
@@ -63,15 +66,15 @@ xcc2 z2 outn cap_cmim w=6.3u l=6.3u
 * 1 MOhm devices to the levels they meet again, so neither node is kicked.
 xinv ccb cc vdd vss sg13g2_inv_1
 xmsx1 x1 ccb ra1 vdd sg13_lv_pmos w=400u l=0.13u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
-xrza1 ra1 rb1 vss rppd w=2u l=4u b=0                  ; 520 ohm
-xcca1 rb1 rc1 cap_cmim w=97u l=97u                    ; 14 pF
+xrza1 ra1 rb1 vss rppd w=2u l=3.5u b=0                ; 455 ohm
+xcca1 rb1 rc1 cap_cmim w=89.4u l=89.4u                ; 12 pF
 xmson1 rc1 cc outp vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmsop1 rc1 ccb outp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmpk1 rb1 ccb vpark vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmqk1 rc1 ccb vcm vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsx2 x2 ccb ra2 vdd sg13_lv_pmos w=400u l=0.13u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
-xrza2 ra2 rb2 vss rppd w=2u l=4u b=0
-xcca2 rb2 rc2 cap_cmim w=97u l=97u
+xrza2 ra2 rb2 vss rppd w=2u l=3.5u b=0
+xcca2 rb2 rc2 cap_cmim w=89.4u l=89.4u
 xmson2 rc2 cc outn vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmsop2 rc2 ccb outn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmpk2 rb2 ccb vpark vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -86,16 +89,16 @@ xcrb ref vss cap_cmim w=1.5u l=1.5u
 * CMFB amplifier
 xmpct1 sa vbp vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u          ; 100 uA
 xmpct2 sb vbp vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
-xrdeg sa sb vss rppd w=0.5u l=3.85u b=0               ; 2 k sets the CMFB transconductance
+xrdeg sa sb vss rppd w=0.5u l=5.8u b=0                ; 3 k sets the CMFB transconductance
 * The reset compensation slows the common-mode loop, so cc also shunts the degeneration.
 xmdeg sa ccb dg vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrdeg2 dg sb vss rppd w=0.5u l=3.85u b=0              ; 2 k
 xmpc vcmfb cm sa vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
 xmpr dump ref sb vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
 xmndc vcmfb vbnc nd vss sg13_lv_nmos w=45u l=1u ng=3 as=10.8p ad=10.8p ps=61.44u pd=61.44u          ; cascode replica puts nd at the folding level
-xmnd nd vcmfb vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u           ; 100 uA
+xmnd nd vcmfb vss vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u             ; 100 uA
 xmndc2 dump vbnc nd2 vss sg13_lv_nmos w=45u l=1u ng=3 as=10.8p ad=10.8p ps=61.44u pd=61.44u
-xmnd2 nd2 dump vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmnd2 nd2 dump vss vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * wire loads
 xw1 x1 vss cparasitic c=20f

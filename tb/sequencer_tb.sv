@@ -12,6 +12,8 @@ module sequencer_tb;
     localparam int ARM_PHASE = 6;
     localparam real TOLERANCE = 0.002;
     localparam int PRINT_LIMIT = 100;
+    localparam int SETTLE_CYCLES = 10;
+    localparam int RESET_CYCLES = 2 + 1 + 4 + SETTLE_CYCLES + 1 + 5 + 1;
 
     // Phase table, compensate to arm, switches as {cc, nul, fb, shr, clamp, clr}
     function automatic int phase_cycles(int phase);
@@ -19,7 +21,7 @@ module sequencer_tb;
             0: return 2;
             1: return 1;
             2: return 4;
-            3: return 5;
+            3: return SETTLE_CYCLES;
             4: return 1;
             5: return 5;
             default: return 1;
@@ -31,8 +33,8 @@ module sequencer_tb;
             0: return 6'b100000;
             1: return 6'b110111;
             2: return 6'b111111;
-            3: return 6'b101111;
-            4: return 6'b100111;
+            3: return 6'b101011;
+            4: return 6'b100011;
             5: return 6'b000011;
             default: return 6'b000000;
         endcase
@@ -417,7 +419,7 @@ module sequencer_tb;
         t_rst_release = $realtime;
         wait_ready();
         check_runs("power-on", 1'b1, 1'b1);
-        expected = next_edge(t_rst_release) + (SYNC_STAGES + 19) * PERIOD - t_rst_release;
+        expected = next_edge(t_rst_release) + (SYNC_STAGES + RESET_CYCLES) * PERIOD - t_rst_release;
         check(near(t_ready_rise - t_rst_release, expected),
               $sformatf("power-on: ready after %0.3f ns, expected %0.3f ns",
                         t_ready_rise - t_rst_release, expected));
@@ -436,7 +438,7 @@ module sequencer_tb;
         wait_ready();
         check(near(t_valid_fall, t_arm), "hit 30 ns: valid did not drop at arm");
         check_runs("hit 30 ns", 1'b0, 1'b0);
-        expected = next_edge(t_q2) + (SYNC_STAGES + 19) * PERIOD - t_q2;
+        expected = next_edge(t_q2) + (SYNC_STAGES + RESET_CYCLES) * PERIOD - t_q2;
         check(near(t_ready_rise - t_q2, expected),
               $sformatf("hit 30 ns: ready %0.3f ns after q2, expected %0.3f ns",
                         t_ready_rise - t_q2, expected));
@@ -490,7 +492,7 @@ module sequencer_tb;
         check(pulses == 0 && !valid_seen, "lone q2: pulse or valid");
         wait_ready();
         check_runs("lone q2", 1'b0, 1'b0);
-        expected = next_edge(moment) + (SYNC_STAGES + 19) * PERIOD - moment;
+        expected = next_edge(moment) + (SYNC_STAGES + RESET_CYCLES) * PERIOD - moment;
         check(near(t_ready_rise - moment, expected),
               $sformatf("lone q2: ready %0.3f ns after q2, expected %0.3f ns",
                         t_ready_rise - moment, expected));
@@ -615,7 +617,7 @@ module sequencer_tb;
         t_rst_release = $realtime;
         wait_ready();
         check_runs("reset in measure", 1'b1, 1'b1);
-        expected = next_edge(t_rst_release) + (SYNC_STAGES + 19) * PERIOD - t_rst_release;
+        expected = next_edge(t_rst_release) + (SYNC_STAGES + RESET_CYCLES) * PERIOD - t_rst_release;
         check(near(t_ready_rise - t_rst_release, expected),
               $sformatf("reset in measure: ready after %0.3f ns, expected %0.3f ns",
                         t_ready_rise - t_rst_release, expected));

@@ -1,0 +1,3 @@
+* Threshold codes of the channel benches, chosen from the enc bench's noise
+.param code1=112 code2=168
+.func code_bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
