@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl gmid sizing hit test check clean
+.PHONY: all setup rtl gmid sizing hit test check crossings clean
 
 all: rtl gmid
 
@@ -42,6 +42,10 @@ test: setup rtl
 # what CI runs: the tests, then every configuration whole
 check: test
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# each block's shortest bench at the crossing corners, outside CI
+crossings: setup rtl
+	$(SIGNOFF) sim benches/crossings.toml hit loop shloop startup comparator dnl bias --out build/crossings
 
 clean:
 	rm -rf build
