@@ -1,25 +1,25 @@
 aquaslope ready: recovery after a 100 fC hit in the high range
 
-* The supply ramps up from zero, so every run starts from the power-up path. rst_n is released
-* once the bias reference has settled, about 600 ns after the ramp.
+* The supply ramps up from zero, so every run starts from the power-up path. The bias settles
+* within 100 ns of the ramp, and rst_n is released 100 ns after that.
 vdd vdd 0 pwl(0 0 200n {vdd})
-.param range_level={vdd} t_rst_release=800n
+.param range_level={vdd} t_rst_release=300n
 .include $ROOT/benches/channel.inc
 
-.param t_hit=1100n q_hit=100f
+.param t_hit=500n q_hit=100f
 idet 0 det pwl(0 0 {t_hit} 0 {t_hit + 1n} {0.4 * q_hit / 1n} {t_hit + 5n} 0)
 
 .save v(q1) v(q2) v(ready) v(timediff) v(valid) v(vdd) v(xchannel.shaper_p) v(xchannel.shaper_n)
 
 .control
-tran 0.2n 1360n
+tran 0.2n 760n
 let shaper_diff = v(xchannel.shaper_p) - v(xchannel.shaper_n)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(q1) v(q2) v(ready) v(timediff) v(valid) shaper_diff
-meas tran supply find v(vdd) at=800n
+meas tran supply find v(vdd) at=400n
 echo "vdd $&supply" > schedule.txt
-echo "hit 1100e-9 100e-15" >> schedule.txt
+echo "hit 500e-9 100e-15" >> schedule.txt
 .endc
 
 .end

@@ -4,7 +4,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 .param range_level=0 t_rst_release=1.1u
 .include $ROOT/benches/channel.inc
 
-.param t_hit=1.5u q_hit=4f
+.param t_hit=1.3u q_hit=4f
 idet 0 det pwl(0 0 {t_hit} 0 {t_hit + 1n} {0.4 * q_hit / 1n} {t_hit + 5n} 0)
 
 * A second bias cell on a steady supply gives the operating-point current. A standalone op
@@ -20,15 +20,15 @@ xrl4 replica_c2 replica_c2 0 0 sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p p
 .save v(q1) v(q2) v(ready) v(timediff) v(valid) v(vdd) i(vreplica) @n.xchannel.xcsa.xota.xmnb.nsg13_lv_nmos[ids]
 
 .control
-tran 0.2n 1.75u
+tran 0.2n 1.55u
 meas tran ibias_op find i(vreplica) at=0
-meas tran ibias_late find @n.xchannel.xcsa.xota.xmnb.nsg13_lv_nmos[ids] at=1.45u
+meas tran ibias_late find @n.xchannel.xcsa.xota.xmnb.nsg13_lv_nmos[ids] at=1.25u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(q1) v(q2) v(ready) v(timediff) v(valid)
-meas tran supply find v(vdd) at=1.45u
+meas tran supply find v(vdd) at=1.25u
 echo "vdd $&supply" > schedule.txt
-echo "hit 1.5e-6 4e-15" >> schedule.txt
+echo "hit 1.3e-6 4e-15" >> schedule.txt
 echo "ibias_op $&ibias_op" >> schedule.txt
 echo "ibias_late $&ibias_late" >> schedule.txt
 echo "ibias_sized 10e-6" >> schedule.txt

@@ -2,24 +2,22 @@ Channel architecture, second revision
 =====================================
 
 The first cut of the channel worked at typical, but its preamplifier OTA reached only 55 to
-57 dB, so the CSA kept about 70% of the charge and most corner and mismatch failures followed
-from that. This revision changes the preamplifier OTA, the way its reset compensation is
-switched, the opening of the feedback switch, the bias reference and the choice of the
-threshold codes. The rest of the channel (shaper, comparators, DAC, sequencer phases) stays as
-the channel architecture describes it.
+57 dB, so the CSA kept about 70% of the charge, and most corner and mismatch failures followed
+from that. This revision changes the preamplifier OTA, its reset compensation, the feedback and
+null switches, the bias reference, the reset timing and the choice of the threshold codes. The
+shaper, comparators, DAC and the sequencer's phase order stay as the channel architecture
+describes them. Figures quoted here are schematic, from `signoff sim` runs of the named bench on
+the commit that adds this text.
 
 Preamplifier OTA
 ----------------
 
-The OTA keeps its PMOS input pair, because the CSA resets its inputs at VCM_RST (0.2 VDD,
-0.22 V at 1.08 V), and a PMOS cascode stacked on that pair has no headroom at ss, 0 C, 1.08 V.
-The first stage is therefore folded. The pair's drains go to two folding nodes held near 0.3 V
-by NMOS cascodes, and each first-stage output (x1, x2) sits between that NMOS cascode and a PMOS
-cascode under a PMOS current source. The second stage is a PMOS common source with an NMOS
-current-source load, so the first-stage output sits one PMOS gate-source voltage under VDD,
-0.5 to 0.85 V over the corners, where both cascodes have room. With an NMOS second stage the
-output node would sit near 0.3 V at ff, 85 C, which leaves the NMOS cascode and its sink no
-room above the folding node.
+The OTA keeps its PMOS input pair, because the CSA resets its inputs near VCM_RST (0.2 VDD) and
+a PMOS cascode stacked on that pair has no headroom at ss, 0 C, 1.08 V. The first stage is
+folded. The pair's drains go to two folding nodes held near 0.3 V by NMOS cascodes, and each
+first-stage output (x1, x2) sits between that NMOS cascode and a PMOS cascode. The second stage
+is a PMOS common source with an NMOS load, so x sits one PMOS gate-source voltage under VDD
+(0.55 to 0.9 V over the corners), where both cascodes have room.
 
 .. list-table::
    :header-rows: 1
@@ -28,101 +26,179 @@ room above the folding node.
      - Current a side
      - L
      - Role
-   * - input pair (PMOS)
-     - 625 uA, tail 1.25 mA
-     - 1 um
-     - gm1 near 8 mS, input capacitance near 5 pF
-   * - folding sink (NMOS)
-     - 925 uA
-     - 1 um
-     - about 0.7 mA fixed and 0.2 mA set by the CMFB
-   * - NMOS cascode
-     - 300 uA
+   * - input pair (PMOS), 1080 um
+     - 400 uA, tail 0.8 mA
      - 0.5 um
+     - gm1 near 8 mS in weak inversion, gate near 3.7 pF
+   * - folding sink (NMOS)
+     - 0.4 mA fixed and 0.2 mA from the CMFB
+     - 2 and 1 um
+     - pair current and folding current
+   * - NMOS cascode
+     - 200 uA
+     - 1 um
      - holds the folding node near 0.3 V
-   * - PMOS cascode and source
-     - 300 uA
-     - 0.5 and 1 um
-     - the folding current
+   * - PMOS cascode and folding source
+     - 200 uA
+     - 0.3 and 0.5 um
+     - folding current, common-mode diode load
    * - second stage (PMOS) and its NMOS load
      - 500 uA
-     - 0.5 and 1 um
-     - gain near 30
+     - 0.5 and 2 um
+     - gain near 40
 
-The gain is set by the NMOS side of the first-stage output, about the cascode's intrinsic gain
-(about 27) times the sink's output resistance in parallel with the pair's (about 3.5 kOhm), near
-100 kOhm. With gm1 near 8 mS the first stage gives about 58 dB, and with the second stage the
-DC gain comes to about 88 dB at tt. The budget is at least 76 dB at every corner and crossing,
-which keeps 98% of the charge in the low range at DC. The closed-loop rise of the low range is
-about 12 ns, so 50 ns after a charge about 97% of it is on Cf. `loop` prints `a0_db` and
-`charge_kept_pct` for both ranges, at DC and from a step 50 ns after the charge, and the
-headroom of every first-stage device (drain-source voltage less saturation voltage).
+Each folding source is split in two halves, one gated by x1 and one by x2. For a difference
+their currents cancel, so x keeps its high resistance, while for the common mode they act as a
+diode, which defines the common mode of x without a second CMFB loop. The CMFB senses half the
+output common mode in the CSA network (100 kOhm and 50 kOhm rppd, bypassed by 39 fF), compares
+it with half of its reference in a degenerated PMOS pair, and sets the CMFB part of the folding
+sinks. The sense divider sits outside the OTA cell, so the loop bench breaks both loops at the
+OTA outputs.
 
-The CMFB keeps the structure of the first cut: a PMOS pair compares half of the sensed output
-common mode with half of the reference, and its NMOS diode sets the CMFB part of each folding
-sink. The common-mode loop passes through both stages and is compensated by the Miller
-capacitors, as the differential loop is. The static output common-mode error of the first cut
-(0.40 V against 0.55 V) came from its degeneration, and the new loop is sized to land within
-30 mV of VCM_AMP.
-
-The folding current adds about 0.6 mA. The OTA draws about 3.2 mA in all, and the channel's
-power at tt comes to about 6.5 mW against the specification's 7 mW.
+The DC gain comes to 86 to 87 dB over the three corners and at least 83.7 dB at the crossings
+(`loop`), and 73.7 to 88 dB at the ends of a 0.3 V swing on each output. The CSA keeps 98% of
+the charge at DC in the low range and 99% in the high range. The Miller capacitor is 60 fF,
+because the devices on x add about 0.25 pF, and the low-range amplifying loop crosses over at
+14.6 to 15.8 MHz.
 
 Reset compensation
 ------------------
 
-Amplifying, the Miller capacitor (0.3 pF) with its nulling resistor sets a unity-gain frequency
-near 4 GHz, and the low-range loop (feedback factor 0.0032) crosses over near 13 MHz, above the
-12 MHz budget. In reset the feedback factor is
-near one and the OTA drives 20 pF behind 50 ohm through the feedback switch, so 5 pF a side with
-a 1 kOhm nulling resistor is switched in parallel. The folding node adds a pole near 800 MHz,
-which costs a few degrees at the reset crossover near 130 MHz, and the reset margin is held to
-at least 50 deg at every corner on the schematic to leave room for the layout.
+In reset the OTA drives 20 pF behind 50 ohm through the feedback switch at a feedback factor
+near one. A 12 pF cap_cmim a side with a 455 ohm rppd nulling resistor is switched in as a
+second Miller capacitor. Its first-stage plate is cut by a 400 um PMOS alone, because x sits
+near mid-supply, where an NMOS switch is off at every corner and a transmission gate is off at
+ss_cold; that PMOS adds 100 to 300 ohm to the nulling resistance. The output plate is cut by a
+transmission gate. While out, both plates are held through 1 MOhm devices at vpark (a diode at
+the second stage's current density, the quiescent level of x) and at the CMFB reference, so
+neither the OTA nor a bias line is kicked when they switch.
 
-While switched out, each reset capacitor is disconnected at both plates by a transmission gate
-at each end. Its first-stage plate is parked at the PMOS bias diode (vbp), whose current density
-equals the second stage's, so it is the quiescent level of x. Its output plate is parked at the
-OTA's common-mode reference. A capacitor left on x would load the first stage through whatever
-holds its free plate, which capped the gain that a pulse sees near 66 dB in the first cut.
+The reset margin is 54.8 to 62.2 deg over the corners and 52.1 to 63.2 deg at the crossings.
+The nulling resistor and the capacitor also leave a slow closed-loop pole near their zero,
+1/(2 pi R C), about 12 MHz, and the input difference that the reset must store settles with it.
+That sets the length of the settle phase (below).
+
+Feedback, null and their switches
+---------------------------------
+
+Each feedback switch is a T of two 20/0.13 um NMOS halves with the middle held at VCM_RST by a
+small NMOS while the switch is open. An open single switch leaked several nA from the output
+into the input at ff_hot, and the mismatch of that leakage ramped the shaper output by tens of
+mV per us. With the middle held, the inner half sees almost no drain-source voltage.
 
 Release step
 ------------
 
-After the feedback switch opens, only charge that lands on the input nets stays, because the
-loop restores every other node. Three sources put charge there.
+After the feedback switch opens, only charge on the input nets stays, because the loop
+restores every other node. Three causes were found in the `hit` runs at tt, ss_cold, ff_hot and
+over 10 mismatch samples.
 
-Charge injection of the feedback switches
-   Each switch leaves part of its channel charge on its input net, and the difference between
-   the two sides is a hit of that size. The switches go to the minimum length, 16 um wide
-   (about 150 ohm at ss_cold), which has a fifth of the channel charge of the first cut's
-   40/0.3 um for the same resistance, and their gate falls through an rppd and cap_cmim RC of
-   about 2 ns, so most of the charge leaves while the switch still conducts and the loop takes
-   it back.
+Unsettled reset
+   The reset must store the OTA's input difference to about 7 uV, because the CSA's noise gain
+   (about 290) turns any error there into an output step. With a 14 pF capacitor and 520 ohm
+   the stored difference settled with a 13 ns time constant, and after 5 settle cycles a
+   40 fC hit left 36 mV at the CSA output at ss_cold, growing with the charge. With 12 pF,
+   455 ohm and 10 settle cycles it is 1.4 mV for 40 fC at ss_cold.
 
-The output common-mode step
-   Opening the switch steps the CMFB reference from VCM_RST to VCM_AMP, about 0.3 V. Through
-   the two Cf it moves charge onto the inputs, and only their mismatch (0.14% sigma for 80 fF
-   cap_cmim) is differential, about 0.03 fC. The change of the OTA's own offset with its output
-   common mode is referred to the input through the first stage's gain (about 60 dB), so it is
-   a few uV.
+CMFB current step
+   The output common mode steps from the reset level to VCM_AMP when the feedback switch opens,
+   so the CMFB part of the folding sinks changes by about 20 uA. The mismatch of that change is
+   an input offset step (0.24 uA a sigma for 32/0.5 um sinks, 30 uV at the input, 9 mV at the
+   CSA). The CMFB sinks are 64/1 um. An attempt to move the CMFB to the second-stage loads,
+   which keeps the first stage free of common-mode current, gave a common-mode loop gain below
+   one, because the output node is a low-impedance node.
 
-Removing the reset compensation
-   The reset switches sit on x and the outputs, which the loop restores, so they leave no
-   lasting step. They are switched out one cycle after the feedback switch opens, as before.
+Shaper reset
+   Shorting C2 and R2 changes the shaper's DC gain for its own offset from 2.5 to 1, so the
+   shaper output stepped by 1.5 times its offset (up to 40 mV) when shr opened. `shr` now
+   opens when the null phase ends, 80 ns before the clamps, so that step is settled when they
+   open.
 
 The budget is a shaper output that moves by at most 3 mV from clamp release to 150 ns later,
-at 3 sigma of the mismatch samples and at every corner. `hit` prints it as `release_step_mv`.
-If the step is larger than about 5 mV at the shaper, release is lengthened, up to 13 cycles
-(ready near 157 ns, inside the specification's 200 ns).
+at 3 sigma of the mismatch samples and at every corner, printed by `hit` as `release_step_mv`.
+
+Reset timing
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - cc
+     - nul
+     - fb
+     - shr
+     - clamp
+     - clr
+   * - compensate
+     - 2
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - null
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+     - 1
+   * - feedback
+     - 4
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - settle
+     - 10
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1
+   * - open
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - release
+     - 5
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - arm
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The reset takes 24 cycles (120 ns), so the channel is ready about 160 ns after a 100 fC hit,
+inside the specification's 200 ns. The 120 ns stretch is given up for a reset that stores the
+offset to the accuracy above.
 
 Bias reference
 --------------
 
-The first cut's reference current spread from -24% to +44% over the corners and settled about
-600 ns after the supply ramp. The new reference must stay within 30% of 10 uA at every corner
-and crossing and settle within 200 ns of the ramp. Every transient bench then releases `rst_n`
-about 350 ns after the start of the ramp and fires its first hit after `ready`, which also
-shortens each transient by about 0.6 us.
+The reference is a beta multiplier in weak inversion at 5 uA a branch with an rsil resistor
+whose temperature coefficient offsets the core's, and matched NMOS cascodes against the supply.
+Its outputs stay within 15% of 10 uA at every corner and crossing and settle within 60 ns of the
+supply ramp (`bias`). Every transient bench releases `rst_n` 100 ns after a 200 ns ramp.
 
 Thresholds
 ----------
@@ -130,9 +206,6 @@ Thresholds
 The codes follow from the noise. THR1 at the comparator input, less a 3-sigma comparator offset
 (4.5 mV) and the release-move budget (3 mV), must be at least five rms noise sigmas at every
 corner, and the lowest charge must settle at least 1.3 times above THR2 plus a 3-sigma offset.
-With the charge kept, 4 fC gives about 70 mV at the shaper and 63 mV at the comparator input
-(coupling ratio near 0.9). For an expected noise near 4 mV rms this puts THR1 near 28 mV (code
-112) and THR2 near 42 mV (code 168). `enc` prints `thr1_margin_sigma` with both budgets, from
-the threshold voltage at that corner's supply, since the thresholds scale with VDD.
-
-Figures above are hand estimates for the plan. The benches named give the figures that count.
+The thresholds scale with VDD. `enc` prints `thr1_margin_sigma` from the noise at the comparator
+input (its own preamplifier included) and the THR1 voltage at that corner's supply. The codes
+are kept in one include file read by every channel bench and by `enc`.
