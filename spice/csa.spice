@@ -26,15 +26,17 @@ xmrn2 kh2 rng outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 xmrp2 kh2 rngb outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrk2 kh2 rngb vcm_rst vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* feedback switches, each a T of two 60 ohm halves (ss_cold) with the middle held at vcm_rst while open
+* feedback switches, each a T with the middle held at vcm_rst while open
+* The inner half is half as wide as the outer, because its channel charge lands on the input and
+* its mismatch stays there as a step.
 * An open switch leaks several nA from the output into the input at ff_hot, and the mismatch of
 * that leakage ramps the shaper output by tens of mV per us. With the middle at vcm_rst the inner
 * half sees almost no drain-source voltage, so it leaks almost nothing.
 xmfo1 outp fb mid1 vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmfi1 mid1 fb inn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmfi1 mid1 fb inn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmfg1 mid1 fbb vcm_rst vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmfo2 outn fb mid2 vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmfi2 mid2 fb inp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmfi2 mid2 fb inp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmfg2 mid2 fbb vcm_rst vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * null switch, and the pull of both inputs to vcm_rst

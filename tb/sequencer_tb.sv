@@ -13,7 +13,8 @@ module sequencer_tb;
     localparam real TOLERANCE = 0.002;
     localparam int PRINT_LIMIT = 100;
     localparam int SETTLE_CYCLES = 10;
-    localparam int RESET_CYCLES = 2 + 1 + 4 + SETTLE_CYCLES + 1 + 5 + 1;
+    localparam int RELEASE_CYCLES = 8;
+    localparam int RESET_CYCLES = 2 + 1 + 4 + SETTLE_CYCLES + 1 + RELEASE_CYCLES + 1;
 
     // Phase table, compensate to arm, switches as {cc, nul, fb, shr, clamp, clr}
     function automatic int phase_cycles(int phase);
@@ -23,7 +24,7 @@ module sequencer_tb;
             2: return 4;
             3: return SETTLE_CYCLES;
             4: return 1;
-            5: return 5;
+            5: return RELEASE_CYCLES;
             default: return 1;
         endcase
     endfunction
@@ -514,7 +515,7 @@ module sequencer_tb;
         hit_at(moment + 25.3, -1.0);
         finish_window();
         open_window();
-        moment = t_release + 5 * PERIOD + 2.3;
+        moment = t_release + RELEASE_CYCLES * PERIOD + 2.3;
         hit_at(moment, moment + 30.0);
         finish_window();
         check(latched1 && pulses == 1 && near(pulse_width, t_q2 - (t_arm + PERIOD)),
