@@ -67,14 +67,17 @@ xcc2 z2 outn cap_cmim w=6.3u l=6.3u
 xinv ccb cc vdd vss sg13g2_inv_1
 xmsx1 x1 ccb ra1 vdd sg13_lv_pmos w=400u l=0.13u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 xrza1 ra1 rb1 vss rppd w=2u l=3.5u b=0                ; 455 ohm
-xcca1 rb1 rc1 cap_cmim w=89.4u l=89.4u                ; 12 pF
+* Each 12 pF is two halves of 89.4 x 44.7 um, because one MIM device may cover at most 5625 um2.
+xcca1a rb1 rc1 cap_cmim w=44.7u l=89.4u               ; 6 pF
+xcca1b rb1 rc1 cap_cmim w=44.7u l=89.4u
 xmson1 rc1 cc outp vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmsop1 rc1 ccb outp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmpk1 rb1 ccb vpark vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmqk1 rc1 ccb vcm vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsx2 x2 ccb ra2 vdd sg13_lv_pmos w=400u l=0.13u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 xrza2 ra2 rb2 vss rppd w=2u l=3.5u b=0
-xcca2 rb2 rc2 cap_cmim w=89.4u l=89.4u
+xcca2a rb2 rc2 cap_cmim w=44.7u l=89.4u
+xcca2b rb2 rc2 cap_cmim w=44.7u l=89.4u
 xmson2 rc2 cc outn vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmsop2 rc2 ccb outn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmpk2 rb2 ccb vpark vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -99,14 +102,5 @@ xmndc vcmfb vbnc nd vss sg13_lv_nmos w=45u l=1u ng=3 as=10.8p ad=10.8p ps=61.44u
 xmnd nd vcmfb vss vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u             ; 100 uA
 xmndc2 dump vbnc nd2 vss sg13_lv_nmos w=45u l=1u ng=3 as=10.8p ad=10.8p ps=61.44u pd=61.44u
 xmnd2 nd2 dump vss vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-
-* wire loads
-xw1 x1 vss cparasitic c=20f
-xw2 x2 vss cparasitic c=20f
-xw3 outp vss cparasitic c=30f
-xw4 outn vss cparasitic c=30f
-xw5 tail vss cparasitic c=20f
-xw6 f1 vss cparasitic c=20f
-xw7 f2 vss cparasitic c=20f
 
 .ends ota
