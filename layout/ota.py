@@ -354,21 +354,18 @@ def resistor(name, first, second, width, length, segments, x, y, pitch=None):
     return ends
 
 
-def mim(upper, lower, width, length, x, y, up=True):
-    """A cap_cmim at (x, y). Its TopMetal1 plate leaves through the top edge (or the bottom one if not
-    up) down to a Metal3 pad, and its Metal5 plate through the bottom edge: returns both pads."""
+def mim(upper, lower, width, length, x, y):
+    """A cap_cmim at (x, y). Its TopMetal1 plate leaves through the top edge to a Metal3 pad, and its
+    Metal5 plate through the bottom edge to another: returns both pads."""
     place(pcell("cmim", w=f"{width:g}u", l=f"{length:g}u"), x, y)
     middle = x + width / 2
-    if up:
-        pad = (middle, y + length + 2.6)
-        box(METAL[6], middle - 1.5, y + length - 1.0, middle + 1.5, y + length + 3.9)
-    else:
-        pad = (x + 2.0, y - 3.4)
-        box(METAL[6], pad[0] - 1.5, y + 1.0, pad[0] + 1.5, y - 4.7)
+    pad = (middle, y + length + 2.6)
+    # A plate under 2.24 um leaves too little TopMetal1 inside the MIM, so the tab covers it whole.
+    box(METAL[6], middle - 1.5, y + length - 1.0 if width > 2.24 else y - 0.03, middle + 1.5, y + length + 3.9)
     box(METAL[5], pad[0] - 0.82, pad[1] - 0.82, pad[0] + 0.82, pad[1] + 0.82)
     vias(5, pad[0] - 0.82, pad[1] - 0.82, pad[0] + 0.82, pad[1] + 0.82)
     stack(*pad, 3, 5, 0.6)
-    plate = (x + width - 2.0, y - 3.4) if not up else (middle, y - 2.6)
+    plate = (middle, y - 2.6)
     box(METAL[5], plate[0] - 1.5, y, plate[0] + 1.5, plate[1] - 0.8)
     stack(*plate, 3, 5, 0.6)
     return pad, plate
@@ -430,7 +427,7 @@ rows = {}
 cursor = [0.0]
 
 
-def row(name, kind, islands, gap=0.6, **options):
+def row(name, kind, islands, gap=1.0, **options):
     """Build a row and stack it on the one below, ties apart by gap."""
     found = Row(name, kind, islands, **options)
     found.move(cursor[0] + gap - found.lower)
@@ -505,7 +502,7 @@ row("switch_p", "p", symmetric(left=[(10, 0.13, " ".join(fingers("outp", "ccb", 
 second_n = " ".join(["outp", "vbn", "vss", "vbn", "outn", "vbn", "vss", "vbn"] * 4 + ["outp", "vbn", "vss", "vbn", "outn"])
 row("second_n", "n", symmetric((10, 2.0, second_n), left=[(10, 0.13, " ".join(fingers("rc1", "cc", "outp", 4))), (0.3, 10.0, "vpark ccb rb1"),
                                                           (0.3, 10.0, "vcm ccb rc1")], gap=1.5),
-    gap=1.5, top=[["vbn"], ["ccb"]], bottom=[["cc"]], tracks=[["vss"], ["outp"], ["outn"], ["rc1", "rc2"]] * 2,
+    gap=1.5, split=1.5, top=[["vbn"], ["ccb"]], bottom=[["cc"]], tracks=[["vss"], ["outp"], ["outn"], ["rc1", "rc2"]] * 2,
     below=[["rb1", "rb2"], ["vpark"], ["vcm"], ["rc1", "rc2"]])
 
 
@@ -527,40 +524,42 @@ resistor("rpb", "vbpr", "vdd", 0.5, 19.0, 1, -47.0, R["bias_n"].upper + 5.0)
 resistor("rrb", "vss", "ref", 0.5, 192.0, 8, 30.0, -5.0, 1.7)
 resistor("rrt", "ref", "vcm", 0.5, 192.0, 8, 30.0 + 8 * 1.7, -5.0, 1.7)
 resistor("rdeg", "sa", "sb", 0.5, 5.8, 1, 44.0, R["tail"].y + 3.0)
-resistor("rdeg2", "dg", "sb", 0.5, 3.85, 1, 46.0, R["tail"].y + 5.0)
-base = R["second_n"].upper + 1.5
+resistor("rdeg2", "dg", "sb", 0.5, 3.85, 1, 46.0, R["tail"].y + 5.95)
+base = R["second_n"].upper + 0.5
+level = base + 2.0
 for side in (-1, 1):
     one = "1" if side < 0 else "2"
-    resistor("rza", "ra" + one, "rb" + one, 2.0, 3.5, 1, -10.0 if side < 0 else 8.0, base + 1.0)
-    resistor("rz", "x" + one, "z" + one, 2.0, 2.3, 1, -16.0 if side < 0 else 14.0, base + 1.0)
+    resistor("rza", "ra" + one, "rb" + one, 2.0, 3.5, 1, -10.0 if side < 0 else 8.0, level)
+    resistor("rz", "x" + one, "z" + one, 2.0, 2.3, 1, -16.0 if side < 0 else 14.0, level)
 
 # Miller capacitors, CMFB reference capacitors
 
 miller = {side: mim("z1" if side < 0 else "z2", "outp" if side < 0 else "outn", 6.3, 6.3, side * 20.0 - 3.15, base + 6.0) for side in (-1, 1)}
 crt = mim("vcm", "ref", 5.1, 5.1, 60.0, -4.0)
-crb = mim("ref", "vss", 1.5, 1.5, 67.0, -4.0)
+crb = mim("ref", "vss", 1.5, 1.5, 68.5, -4.0)
 
-# Reset capacitors: two halves a side in a column beside the core, bottom plates joined on Metal5,
-# top plates joined on TopMetal1, both brought out at the top of the inner edge.
+# Reset capacitors: two halves a side in a column beside the core, bottom plates joined on Metal5.
+# Each top plate has its own pad at the inner edge, because TopMetal1 may not bridge the 0.6 um
+# between two MIMs; a Metal4 riser joins the pads.
 reset_plates = {}
 half = pcell("cmim", w="44.7u", l="89.4u")
 ceiling = R["second_n"].upper
 for side in (-1, 1):
     inner = side * 57.0
     x0 = min(inner, inner + side * 44.7)
-    place(half, x0, ceiling - 179.4)
+    place(half, x0, ceiling - 180.8)
     place(half, x0, ceiling - 89.4)
-    box(METAL[5], x0 - 0.6, ceiling - 180.0, x0 + 45.3, ceiling + 0.6)
-    box(METAL[6], x0 + 2.0, ceiling - 93.0, x0 + 42.7, ceiling - 86.0)
-    plate = (inner - side * 3.5, ceiling - 9.0)
+    box(METAL[5], x0 - 0.6, ceiling - 181.4, x0 + 45.3, ceiling + 0.6)
+    plate = (inner - side * 5.5, ceiling - 9.0)
     box(METAL[5], inner, plate[1] - 1.5, plate[0] - side * 1.5, plate[1] + 1.5)
     stack(*plate, 4, 5, 1.2)
-    pad = (inner - side * 3.5, ceiling - 4.0)
-    box(METAL[6], inner + side * 3.0, pad[1] - 1.5, pad[0] - side * 1.5, pad[1] + 1.5)
-    box(METAL[5], pad[0] - 0.82, pad[1] - 0.82, pad[0] + 0.82, pad[1] + 0.82)
-    vias(5, pad[0] - 0.82, pad[1] - 0.82, pad[0] + 0.82, pad[1] + 0.82)
-    stack(*pad, 4, 5, 0.6)
-    reset_plates[side] = pad, plate
+    for pad in ((inner - side * 3.0, ceiling - 4.0), (inner - side * 3.0, ceiling - 95.0)):
+        box(METAL[6], inner + side * 3.0, pad[1] - 1.5, pad[0] - side * 1.5, pad[1] + 1.5)
+        box(METAL[5], pad[0] - 0.82, pad[1] - 0.82, pad[0] + 0.82, pad[1] + 0.82)
+        vias(5, pad[0] - 0.82, pad[1] - 0.82, pad[0] + 0.82, pad[1] + 0.82)
+        stack(*pad, 4, 5, 0.6)
+    wire(4, pad[0], ceiling - 95.0, pad[0], ceiling - 4.0, 1.2)
+    reset_plates[side] = (pad[0], ceiling - 4.0), plate
 
 # Output inverter of cc
 
@@ -574,10 +573,10 @@ vias(1, -0.345, pin_a - 0.095, -0.155, pin_a + 0.095)
 box(METAL[2], -1.9, pin_a - 0.2, -0.15, pin_a + 0.2)
 vias(1, 0.155, pin_y - 0.095, 0.345, pin_y + 0.095)
 box(METAL[2], 0.15, pin_y - 0.2, 1.9, pin_y + 0.2)
-vias(1, -0.5, base + 0.05, 0.5, base + 0.35)
-box(METAL[2], -0.5, R["second_n"].upper + 0.2, 0.5, base + 0.4)
-vias(1, -0.5, base + 3.4, 0.5, base + 3.8)
-box(METAL[2], -0.5, base + 3.3, 5.3, base + 3.9)
+vias(1, -0.5, base - 0.15, 0.5, base + 0.15)
+box(METAL[2], -1.8, base - 0.3, 1.8, base + 0.3)
+vias(1, -0.5, base + 3.63, 0.5, base + 3.93)
+box(METAL[2], -0.5, base + 3.58, 5.3, base + 3.98)
 
 # Trunks of the core
 
@@ -585,7 +584,7 @@ def span_of(first, last):
     return R[first].lower, R[last].upper + 1.0
 
 
-rz_bottom, rb_level = base + 1.0 - 0.28, base + 1.0 + 3.5 + 0.28
+rz_bottom, rb_level = level - 0.28, level + 3.5 + 0.28
 for side in (-1, 1):
     f, x, out, rc, rb, ra, z = ("f1", "x1", "outp", "rc1", "rb1", "ra1", "z1") if side < 0 else ("f2", "x2", "outn", "rc2", "rb2", "ra2", "z2")
     own_input = "inp" if side < 0 else "inn"
@@ -610,7 +609,7 @@ for side in (-1, 1):
     wire(4, reset_plates[side][0][0], rb_level, reset_plates[side][0][0], reset_plates[side][0][1], 1.2)
     tie(rc, side * 30.0, reset_plates[side][1][1], 3, 4)
     wire(4, reset_plates[side][1][0], reset_plates[side][1][1], side * 30.0, reset_plates[side][1][1], 1.0)
-    trunk(z, side * 15.0, base + 3.0, pad[1], [])
+    trunk(z, side * 15.0, level + 2.0, pad[1], [])
     wire(3, side * 15.0, pad[1], pad[0], pad[1], 0.6)
 
 # inverter, cc and ccb
@@ -619,8 +618,8 @@ trunk("ccb", 1.5, R["switch_p"].lower, pin_y + 0.2)
 vias(2, -1.8, pin_a - 0.2, -1.2, pin_a + 0.2)
 vias(2, 1.2, pin_y - 0.2, 1.8, pin_y + 0.2)
 trunk("ccb", 40.4, *span_of("tail", "switch_p"), ["tail/gate", "switch_p/gate"])
-trunk("vdd", 5.0, R["switch_p"].upper, base + 3.9, [])
-vias(2, 4.7, base + 3.3, 5.3, base + 3.9)
+trunk("vdd", 5.0, R["switch_p"].upper, base + 3.98, [])
+vias(2, 4.7, base + 3.58, 5.3, base + 3.98)
 
 # bias side
 trunk("vbp", -33.0, *span_of("bias_n", "second_p"), ["bias_n", "tail/gate", "second_p"])
@@ -643,7 +642,7 @@ trunk("nd2", 34.6, *span_of("sink", "cascode_n"), ["sink", "cascode_n"])
 trunk("dump", 36.4, *span_of("sink", "loads"), ["sink/gate", "loads"])
 trunk("sa", 38.0, *span_of("tail", "second_p"), ["tail", "loads", "second_p", "rdeg"])
 trunk("sb", 39.2, R["tail"].y + 8.5, R["second_p"].upper, ["loads", "second_p", "rdeg"])
-trunk("dg", 41.6, R["tail"].y + 1.0, R["tail"].y + 5.0, ["tail", "rdeg2"])
+trunk("dg", 41.6, R["tail"].y + 1.0, R["tail"].y + 6.0, ["tail", "rdeg2"])
 trunk("ref", 42.95, -6.8, R["loads"].upper, ["rrb", "rrt", "loads/gate"])
 trunk("vcm", 48.5, -5.6, R["second_n"].upper, ["rrt"])
 for (x, y), net in ((crt[0], "vcm"), (crt[1], "ref"), (crb[0], "ref"), (crb[1], "vss")):
