@@ -2,10 +2,13 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# Python with the klayout module, for the kit's PCells and the layout picture
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl gmid sizing hit test check crossings clean
+.PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings clean
 
 all: rtl gmid
 
@@ -32,6 +35,15 @@ build/gmid/nmos_tt.csv: aquaslope/gmid.py aquaslope/kit.py
 sizing: gmid
 	$(PYTHON) -m aquaslope.sizing build/gmid
 
+# drawn OTA core and its picture
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.py
+	$(PYTHON) layout/ota.py
+
+layout-picture: build/gds/ota.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/gds/ota.gds doc/ota_layout.png
+
 # main job: two hits through the whole channel at tt
 hit: setup rtl
 	$(SIGNOFF) sim signoff/aquaslope.toml hit --corner tt
@@ -40,7 +52,7 @@ test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs: the tests, then every configuration whole
-check: test
+check: test layout
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # each block's shortest bench at the crossing corners, outside CI
