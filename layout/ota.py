@@ -1,10 +1,8 @@
 """Draws the preamplifier OTA core (cell ota of spice/ota.spice) into build/gds/ota.gds."""
 
 import json
-import math
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -35,10 +33,10 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def box(layer, x0, y0, x1, y1, cell=None):
+def box(layer, x0, y0, x1, y1):
     x0, x1 = sorted((snap(x0), snap(x1)))
     y0, y1 = sorted((snap(y0), snap(y1)))
-    (cell or canvas[-1]).add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    canvas[-1].add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 def cuts(layer, size, pitch, x0, y0, x1, y1):
@@ -117,11 +115,6 @@ def wire(level, x0, y0, x1, y1, width):
     box(METAL[level], min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
 
-def junction(x, y, low, high, width):
-    """Vias from metal low up to metal high at a crossing of two wires of one width."""
-    stack(x, y, low, high, width / 2)
-
-
 # Transistor rows
 #
 # An island is one piece of Activ: strips of diffusion and gates in turn, written as one string
@@ -138,8 +131,7 @@ class Row:
         first_strap = len(straps)
         self.sides = {net: (1, k) for k, nets in enumerate(top) for net in nets}
         self.sides |= {net: (-1, k) for k, nets in enumerate(bottom) for net in nets}
-        heights = [height for _, height, _, _ in islands]
-        self.low, self.high = y, y + max(heights)
+        self.high = y + max(height for _, height, _, _ in islands)
         strips, bars, placed = [], [], []
         for centre, height, length, text in islands:
             words = text.split()
@@ -192,9 +184,6 @@ class Row:
         self.upper, self.lower, self.y = self.upper + dy, self.lower + dy, self.y + dy
         self.gate_top, self.bottom, self.gate_bottom = self.gate_top + dy, self.bottom + dy, self.gate_bottom + dy
         return self
-
-    def strap_y(self, net):
-        return sorted(one.y for one in self.straps[net])
 
     def _gates(self, bars):
         y = self.y
@@ -329,8 +318,8 @@ def pcell(kind, **given):
     return made[name]
 
 
-def place(cell, x, y, rotation=0, mirror=False):
-    top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.radians(rotation), x_reflection=mirror))
+def place(cell, x, y):
+    top.add(gdstk.Reference(cell, (snap(x), snap(y))))
 
 
 def resistor(name, first, second, width, length, segments, x, y, pitch=None):
@@ -446,13 +435,13 @@ row("bias_n", "n", arrange(left=[(2.5, 1.0, chain(fingers("ibias", "ibias", "vss
     top=[["ibias"]], tracks=[["vss"], ["ibias"]], below=[["vbpc"], ["vpark"], ["vbp"]])
 
 # folding sinks, CMFB part
-unit3 = alternate(fingers("vss", "vcmfb", "f1", 2), fingers("vss", "vcmfb", "f2", 2), 8)
-row("sink_cmfb", "n", arrange((8, 1.0, chain(*unit3))), gap=1.0, top=[["vcmfb"]], tracks=[["vss"], ["f1"], ["f2"]] * 3)
+cmfb_units = alternate(fingers("vss", "vcmfb", "f1", 2), fingers("vss", "vcmfb", "f2", 2), 8)
+row("sink_cmfb", "n", arrange((8, 1.0, chain(*cmfb_units))), top=[["vcmfb"]], tracks=[["vss"], ["f1"], ["f2"]] * 3)
 
 # folding sinks, fixed part, with the bias and CMFB sinks beside them
-unit1 = alternate(fingers("vss", "vbn", "f1", 2), fingers("vss", "vbn", "f2", 2), 8)
+fixed_units = alternate(fingers("vss", "vbn", "f1", 2), fingers("vss", "vbn", "f2", 2), 8)
 cmfb_sinks = chain(*alternate(fingers("vss", "vcmfb", "nd", 2), fingers("vss", "dump", "nd2", 2), 4))
-row("sink", "n", arrange((9.75, 2.0, chain(*unit1)), left=[(10, 2.0, "nvb vbn vss"), (9, 1.0, "vbnc vbnc ncb")],
+row("sink", "n", arrange((9.75, 2.0, chain(*fixed_units)), left=[(10, 2.0, "nvb vbn vss"), (9, 1.0, "vbnc vbnc ncb")],
                          right=[(8, 1.0, cmfb_sinks)], gap=1.5),
     top=[["vbn"], ["vbnc", "vcmfb"]], bottom=[["dump"]],
     tracks=[["vss"], ["ncb", "f1", "nd"], ["nvb", "f2", "nd2"], ["vbnc", "vss"], ["f1", "nd"], ["f2", "nd2"], ["vss"], ["f1"], ["f2"]])
@@ -463,7 +452,7 @@ row("cascode_n", "n", arrange(left=[(10, 1.0, cascode), (10, 1.0, mirror(cascode
                               right=[(10, 1.0, mirror(cascode)), (10, 1.0, cascode), (10, 1.0, mirror(cascode)),
                                      (15, 1.0, " ".join(fingers("nd", "vbnc", "vcmfb", 3)), 9.0), (15, 1.0, " ".join(fingers("nd2", "vbnc", "dump", 3)))],
                               middle=0.3, gap=1.5),
-    gap=1.0, top=[["vbnc"]], tracks=[["nvb", "f1", "nd"], ["vbn", "f2", "vcmfb"], ["x1", "nd2"], ["x2", "dump"]] * 2)
+    top=[["vbnc"]], tracks=[["nvb", "f1", "nd"], ["vbn", "f2", "vcmfb"], ["x1", "nd2"], ["x2", "dump"]] * 2)
 
 # input pair, common centroid over two rows, dummies at both ends
 pair_a = chain(["tail", "tail", "tail"], *alternate(fingers("tail", "inp", "f1", 2), fingers("tail", "inn", "f2", 2), 27), ["tail", "tail", "tail"])
@@ -495,7 +484,7 @@ row("second_p", "p", arrange((15, 0.5, second), left=[(15, 0.5, bias_p)], right=
     tracks=[["vdd"], ["vbp", "outp", "sa"], ["vbnu", "outn", "sb"]] + [["vdd"], ["vbn", "outp", "sa"], ["vbp", "outn", "sb"], ["vdd"], ["vbnu", "outp"], ["vbn", "outn"]] + [["vdd"], ["outp"], ["outn"]])
 
 # reset switches of the first-stage plates and the output plates
-row("switch_p", "p", symmetric(left=[(10, 0.13, " ".join(fingers("outp", "ccb", "rc1", 4))), (10, 0.13, " ".join(fingers("ra1", "ccb", "x1", 40)))][::-1], middle=3.0),
+row("switch_p", "p", symmetric(left=[(10, 0.13, " ".join(fingers("ra1", "ccb", "x1", 40))), (10, 0.13, " ".join(fingers("outp", "ccb", "rc1", 4)))], middle=3.0),
     top=[["ccb"]], tracks=[["rc1", "rc2"], ["outp", "outn"], ["ra1", "ra2"], ["x1", "x2"]] * 2)
 
 # second stage NMOS, output switches and the plate keepers
@@ -506,14 +495,8 @@ row("second_n", "n", symmetric((10, 2.0, second_n), left=[(10, 0.13, " ".join(fi
     below=[["rb1", "rb2"], ["vpark"], ["vcm"], ["rc1", "rc2"]])
 
 
-
-def y_of(name, net, kind="strap", index=0):
-    return sorted(one.y for one in straps if one.net == net and one.owner == f"{name}/{kind}")[index]
-
-
-def tie(net, x, y, low, high, width=0.6):
-    """Vias from a trunk (or strap) up to a Metal4 wire, or down."""
-    stack(x, y, low, high, width / 2)
+def y_of(name, net, kind="strap"):
+    return min(one.y for one in straps if one.net == net and one.owner == f"{name}/{kind}")
 
 
 # Resistors
@@ -603,11 +586,11 @@ for side in (-1, 1):
     trunk(rc, side * 30.0, *span_of("switch_p", "second_n"), ["switch_p", "second_n"])
     trunk(rb, side * 31.2, R["second_n"].lower, rb_level + 0.3, ["second_n"])
     trunk(ra, side * 9.0, R["switch_p"].lower, rz_bottom + 0.2, [])
-    tie(rb, side * 31.2, rb_level, 3, 4)
-    tie(rb, side * 9.0, rb_level, 2, 4)
+    stack(side * 31.2, rb_level, 3, 4, 0.3)
+    stack(side * 9.0, rb_level, 2, 4, 0.3)
     wire(4, reset_plates[side][0][0], rb_level, side * 9.0, rb_level, 0.6)
     wire(4, reset_plates[side][0][0], rb_level, reset_plates[side][0][0], reset_plates[side][0][1], 1.2)
-    tie(rc, side * 30.0, reset_plates[side][1][1], 3, 4)
+    stack(side * 30.0, reset_plates[side][1][1], 3, 4, 0.3)
     wire(4, reset_plates[side][1][0], reset_plates[side][1][1], side * 30.0, reset_plates[side][1][1], 1.0)
     trunk(z, side * 15.0, level + 2.0, pad[1], [])
     wire(3, side * 15.0, pad[1], pad[0], pad[1], 0.6)
@@ -651,7 +634,7 @@ for (x, y), net in ((crt[0], "vcm"), (crt[1], "ref"), (crb[0], "ref"), (crb[1], 
     wire(4, x, y, target, y, 0.6)
     if net == "vss":
         wire(4, x, crb[1][1], x, y, 0.6)
-    tie(net, target, y, 3, 4)
+    stack(target, y, 3, 4, 0.3)
 
 # ports
 for net, level, x, y in (("inp", 3, -1.0, R["pair_a"].lower), ("inn", 3, 1.0, R["pair_a"].lower), ("outp", 3, -20.0, R["second_n"].upper),
