@@ -6,7 +6,8 @@ fix that was taken. Every figure is from a schematic simulation, at tt unless a 
 Where an entry names a bench (``loop``, ``hit``, ``dnl`` and so on), the figure comes from
 ``signoff sim`` of that bench. The other figures come from scratch ngspice decks of the block
 alone (the OTA in unity feedback, the CSA and shaper in the two-hit sequence), which are not
-kept in the project.
+kept in the project. The entries on the drawn OTA come from ``signoff run signoff/ota.toml``
+with ``--only drc,lvs``.
 
 OTA locked with its outputs at vdd
 ----------------------------------
@@ -203,3 +204,75 @@ Bias settling judged against the other cell
 The ``bias`` bench compared the cell on the 1 us ramp with the operating point of the cell on
 the 200 ns ramp. Under mismatch the two cells draw differently, so ``settle_slow_ns`` found no
 settling in 8 of 10 samples at tt. Fix: each cell is judged against its own operating point.
+
+Reset capacitor larger than one MIM may be
+------------------------------------------
+
+Each 12 pF reset capacitor was one cap_cmim of 89.4 by 89.4 um, but a single MIM may cover at
+most 5625 um2 (MIM.g), and the kit's PCell stops at 8 pF. Fix: each is two halves of 89.4 by
+44.7 um in parallel, the same total area, and ``spice/ota.spice`` names both halves.
+
+Wire-load estimates refused by LVS
+----------------------------------
+
+The ``xw*`` cparasitic lines in ``ota`` are ideal capacitors, which the LVS check refuses in a
+schematic. A wrapper cannot hold them, because five of the seven sit on inner nodes (x1, x2,
+tail, f1, f2). They were taken out of ``ota``, so the channel's schematic benches run without
+these 160 fF until the channel configuration simulates the extraction.
+
+PMOS wells floating in the first extraction
+-------------------------------------------
+
+The tie helper put pSD on the ties of the PMOS rows, so Magic read them as P+ diffusion and the
+well of the PMOS rows was a net of its own, with 26 PMOS bodies on it. Fix: ties of PMOS rows
+are N+ and only the substrate ties of NMOS rows get pSD.
+
+PMOS sources left off vdd
+-------------------------
+
+The vdd trunks at 24 um either side only reached the ties, and the source straps of the tail and
+load rows end inside that, so seven PMOS sources had no supply. Fix: two more vdd trunks at
+3.5 um either side cross the tail, load and second-stage rows.
+
+Open straps of the cascode gate and the output stage ground
+-----------------------------------------------------------
+
+The vbnc trunk did not stretch the gate strap of the NMOS cascode row, whose name was misspelt
+in its list, so six cascode gates were open. The ground straps over the NMOS output stage reached
+no trunk either. Fix: the row is named exactly, and two vss trunks at 12 um either side cross the
+output stage.
+
+CMFB degeneration shorted to the shunt switch
+---------------------------------------------
+
+The dg strap of the tail row, stretched to its trunk, ran over the sa end of the degeneration
+resistor rdeg at the same height, which shorted sa to dg and so bypassed the 3 kOhm. Fix: rdeg
+and rdeg2 were moved up by 1 um, clear of the row's straps.
+
+Reset capacitor halves bridged on TopMetal1
+-------------------------------------------
+
+A TopMetal1 bridge across the 0.6 um between the two halves joined their top plates, but
+TopMetal1 must keep 0.6 um from a MIM that it does not cover (MIM.e), and the halves' own plates
+were 0.54 um apart (TM1.b). Fix: the halves are 2 um apart, each top plate has its own TopVia1
+pad at the inner edge, and a Metal4 riser joins the two pads.
+
+TopMetal1 of the smallest MIM too narrow
+----------------------------------------
+
+The PCell draws a 0.9 um TopMetal1 plate on the 1.5 um cap_cmim of the CMFB reference, under the
+1.64 um minimum (TM1.a). Fix: its TopMetal1 tab covers the whole plate.
+
+Inverter tie merged with the row tie
+------------------------------------
+
+The kit inverter of cc was placed with its substrate rail on the tie of the output row, where
+their contacts touched and formed bars (CntB.a, CntB.b). Fix: the row's ties leave a 3 um gap at
+the centre, the inverter's rail sits in it, and a Metal2 bar joins the three pieces.
+
+Rule slips of the first DRC run
+-------------------------------
+
+NMOS rows stacked 0.6 um apart left 0.24 um between the pSD of their ties (pSD.b), so rows are
+now 1 um apart. After the move above, the top straps of rdeg and rdeg2 lay 50 nm apart and their
+Via2 cuts overlapped (V2.a), so rdeg2 went up by another 0.95 um.

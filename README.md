@@ -31,8 +31,8 @@ pulse and runs the reset phases.
 ## Results
 
 Every figure below comes from a schematic simulation of the blocks as transistors with junction
-areas and estimated wire loads (no layout is drawn yet), on the bench named in the row. The
-limits are the specification's.
+areas and estimated wire loads, on the bench named in the row. The limits are the
+specification's.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -62,6 +62,18 @@ missed, as the table shows.
 Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
+The preamplifier OTA core is drawn (204.6 by 234.2 um) and signed off on its own by
+`signoff run signoff/ota.toml`. The kit's DRC deck finds no error, Magic's extraction matches the
+schematic, and the reset loop of the OTA alone (`otaloop`) keeps these margins on the extraction:
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA phase margin in reset, extracted, deg (`otaloop`) | at least 45 | 59.4 | 55.1 | 51.9 |
+| Same on the schematic, deg | | 60.6 | 58.8 | 52.9 |
+
+The floorplan, the wiring and the coupling onto the inputs are described in Drawn preamplifier
+OTA. The channel benches still simulate the OTA's schematic.
+
 ## Getting started
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under
@@ -80,7 +92,8 @@ The second runs the tests and every configuration in `signoff/` whole, which is 
     make check
 
 `make sizing` prints each block's device sizes from the gm/ID tables, which `make gmid` builds
-from ngspice sweeps of the kit's devices.
+from ngspice sweeps of the kit's devices. `make layout` draws the OTA core into
+`build/gds/ota.gds`, and `make layout-picture` renews its picture in `doc/`.
 
 ## Layout of the repository
 
@@ -91,6 +104,7 @@ from ngspice sweeps of the kit's devices.
 | `tb/` | the sequencer's self-checking Icarus testbench |
 | `benches/` | ngspice decks, one a bench, and the shared channel and sequencer fragments |
 | `aquaslope/` | gm/ID tables, sizing, measurement code run after the benches, logic bench runner |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the OTA core's gdstk layout script and its picture script |
+| `signoff/` | the sign-off configurations of the channel and of the drawn OTA, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, their inputs, and the planted faults |
-| `doc/` | design review findings and design failures |
+| `doc/` | design review findings, design failures, the drawn OTA and its picture |
