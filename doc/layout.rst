@@ -42,10 +42,10 @@ its reference divider and its trunks to the right. From the bottom up:
      - mp1, mp2
      - common centroid over two rows of 27 two-finger units, a dummy at each end of each row
    * - tail
-     - mpt; mpcb, mppb; mdeg
+     - mpt; mpcb, mppb
      - 48 fingers with shared drains
    * - loads
-     - mpf1a to mpf2b; mpc1, mpc2; mpk; mpc, mpr
+     - mpf1a to mpf2b; mpc1, mpc2; mpk; mpc, mpr, mdeg
      - folding sources 1a 2a 1b 2b 2b 1b 2a 1a, cascodes mirrored either side
    * - second_p
      - m5, m6; mpb, mpn, mpnc; mpct1, mpct2
@@ -78,10 +78,9 @@ Metal5 and TopMetal1 only in and beside the MIM devices.
 
 The input trunks run over the pair at 1 um either side of the centre line. Of the nets that
 would upset the release step, cc and ccb stay above the output rows, outp and outn stay in the
-top four rows, and vcm runs on the right edge of the core, all at least 16 um from an input
-wire. The one exception is ccb at the CMFB shunt switch mdeg, whose gate ends 4.6 um above the
-right end of the upper inp strap, with the pair's vdd tie between them as a shield. The
-extraction finds these couplings:
+top four rows, and vcm runs on the right edge of the core, all at least 24 um from an input
+wire. The CMFB shunt switch mdeg, the one device of ccb below the switch rows, sits at the right
+end of the load row, two rows above the pair. The extraction finds these couplings:
 
 .. list-table::
    :header-rows: 1

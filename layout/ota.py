@@ -460,20 +460,19 @@ pair_b = chain(["tail", "tail", "tail"], *alternate(fingers("tail", "inn", "f2",
 row("pair_b", "p", arrange((20, 0.5, pair_b)), gap=2.0, top=[["inn"], ["tail"]], bottom=[["inp"]], tracks=[["tail"], ["f1"], ["f2"]] * 6)
 row("pair_a", "p", arrange((20, 0.5, pair_a)), top=[["inp"], ["tail"]], bottom=[["inn"]], tracks=[["tail"], ["f1"], ["f2"]] * 6)
 
-# tail, with the bias cascode sources beside it and the CMFB shunt switch
-row("tail", "p", arrange((15, 0.5, " ".join(fingers("vdd", "vbp", "tail", 48))), left=[(18, 0.5, "vbnc vbp vdd"), (18, 0.3, "vbpc vbpc vbpr")],
-                         right=[(4, 0.13, "sa ccb dg")], gap=1.5),
-    top=[["vbp"], ["vbpc", "ccb"]], tracks=[["vbnc", "tail", "sa"], ["vbpr", "vdd", "dg"], ["vbpc", "tail"]] + [["vdd"], ["tail"]] * 5)
+# tail, with the bias cascode sources beside it
+row("tail", "p", arrange((15, 0.5, " ".join(fingers("vdd", "vbp", "tail", 48))), left=[(18, 0.5, "vbnc vbp vdd"), (18, 0.3, "vbpc vbpc vbpr")], gap=1.5),
+    top=[["vbp"], ["vbpc"]], tracks=[["vbnc", "tail"], ["vbpr", "vdd"], ["vbpc", "tail"]] + [["vdd"], ["tail"]] * 5)
 
-# first-stage loads: folding sources interdigitated, PMOS cascodes either side, CMFB pair outside
+# first-stage loads: folding sources interdigitated, PMOS cascodes either side, CMFB pair and its shunt switch outside
 loads = {"1a": ("x1", "u1"), "1b": ("x2", "u1"), "2a": ("x1", "u2"), "2b": ("x2", "u2")}
 folding = chain(*[fingers("vdd", *loads[name], 2) for name in ("1a", "2a", "1b", "2b", "2b", "1b", "2a", "1a")])
 pcascode = " ".join(fingers("u1", "vbpc", "x1", 12))
 row("loads", "p", arrange((15, 0.5, folding), left=[(15, 0.3, pcascode), (12, 0.5, "vpark vpark vdd")],
                           right=[(15, 0.3, mirror(pcascode)), (12, 0.5, " ".join(fingers("sa", "cm", "vcmfb", 3))),
-                                 (12, 0.5, " ".join(fingers("sb", "ref", "dump", 3)))], gap=1.5),
-    top=[["x1"], ["vbpc"], ["cm"]], bottom=[["x2"], ["vpark", "ref"]],
-    tracks=[["vdd"], ["u1", "vcmfb"], ["vpark", "u2", "sa"], ["x1", "x2"], ["dump"], ["sb"]] * 2)
+                                 (12, 0.5, " ".join(fingers("sb", "ref", "dump", 3))), (4, 0.13, "sa ccb dg")], gap=1.5),
+    top=[["x1"], ["vbpc"], ["cm", "ccb"]], bottom=[["x2"], ["vpark", "ref"]],
+    tracks=[["vdd", "dg"], ["u1", "vcmfb"], ["vpark", "u2", "sa"], ["x1", "x2"], ["dump"], ["sb"]] * 2)
 
 # second stage PMOS interdigitated, bias mirror and CMFB tails beside it
 second = chain(*alternate(fingers("vdd", "x1", "outp", 2), fingers("vdd", "x2", "outn", 2), 20))
@@ -600,7 +599,7 @@ trunk("cc", -1.5, R["second_n"].lower, pin_a + 0.2)
 trunk("ccb", 1.5, R["switch_p"].lower, pin_y + 0.2)
 vias(2, -1.8, pin_a - 0.2, -1.2, pin_a + 0.2)
 vias(2, 1.2, pin_y - 0.2, 1.8, pin_y + 0.2)
-trunk("ccb", 40.4, *span_of("tail", "switch_p"), ["tail/gate", "switch_p/gate"])
+trunk("ccb", 40.4, *span_of("loads", "switch_p"), ["loads/gate", "switch_p/gate"])
 trunk("vdd", 5.0, R["switch_p"].upper, base + 3.98, [])
 vias(2, 4.7, base + 3.58, 5.3, base + 3.98)
 
@@ -623,9 +622,9 @@ trunk("nd", 30.0, *span_of("sink", "cascode_n"), ["sink"])
 trunk("vcmfb", 32.5, *span_of("sink_cmfb", "loads"), ["sink_cmfb", "sink/gate", "loads"])
 trunk("nd2", 34.6, *span_of("sink", "cascode_n"), ["sink", "cascode_n"])
 trunk("dump", 36.4, *span_of("sink", "loads"), ["sink/gate", "loads"])
-trunk("sa", 38.0, *span_of("tail", "second_p"), ["tail", "loads", "second_p", "rdeg"])
+trunk("sa", 38.0, R["tail"].y + 2.0, R["second_p"].upper, ["loads", "second_p", "rdeg"])
 trunk("sb", 39.2, R["tail"].y + 8.5, R["second_p"].upper, ["loads", "second_p", "rdeg"])
-trunk("dg", 41.6, R["tail"].y + 1.0, R["tail"].y + 6.0, ["tail", "rdeg2"])
+trunk("dg", 41.6, R["tail"].y + 5.0, R["loads"].y + 1.5, ["loads", "rdeg2"])
 trunk("ref", 42.95, -6.8, R["loads"].upper, ["rrb", "rrt", "loads/gate"])
 trunk("vcm", 48.5, -5.6, R["second_n"].upper, ["rrt"])
 for (x, y), net in ((crt[0], "vcm"), (crt[1], "ref"), (crb[0], "ref"), (crb[1], "vss")):
