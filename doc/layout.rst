@@ -145,7 +145,7 @@ Two changes were made to ``spice/ota.spice`` for the layout. Each 12 pF reset ca
 parallel halves, because one MIM device may cover at most 5625 um2, and the total area is
 unchanged. The ``xw*`` wire-load estimates were taken out of ``ota``, because LVS refuses ideal
 elements and five of them sit on inner nodes that no wrapper can reach. The drawn layout has its
-own wiring capacitance (2466 fF in all) in the extraction.
+own wiring capacitance (about 2460 fF in all) in the extraction.
 
 Sign-off
 --------

@@ -562,6 +562,7 @@ box(METAL[2], -0.5, base + 3.58, 5.3, base + 3.98)
 
 # Trunks of the core
 
+
 def span_of(first, last):
     return R[first].lower, R[last].upper + 1.0
 
@@ -636,11 +637,12 @@ for (x, y), net in ((crt[0], "vcm"), (crt[1], "ref"), (crb[0], "ref"), (crb[1], 
     stack(target, y, 3, 4, 0.3)
 
 # ports
-for net, level, x, y in (("inp", 3, -1.0, R["pair_a"].lower), ("inn", 3, 1.0, R["pair_a"].lower), ("outp", 3, -20.0, R["second_n"].upper),
+for net, metal, x, y in (("inp", 3, -1.0, R["pair_a"].lower), ("inn", 3, 1.0, R["pair_a"].lower), ("outp", 3, -20.0, R["second_n"].upper),
                          ("outn", 3, 20.0, R["second_n"].upper), ("vcm", 3, 48.5, R["loads"].y), ("cm", 2, 20.1, y_of("loads", "cm", "gate")),
                          ("cc", 3, -1.5, R["second_n"].y), ("ibias", 3, -54.9, R["bias_n"].upper - 0.5), ("vdd", 3, -24.0, R["loads"].y),
                          ("vss", 3, -44.0, R["pair_a"].y)):
-    label(net, level, x, y)
+    label(net, metal, x, y)
+
 
 def main():
     for one in straps:
