@@ -71,8 +71,10 @@ schematic, and the reset loop of the OTA alone (`otaloop`) keeps these margins o
 | OTA phase margin in reset, extracted, deg (`otaloop`) | at least 45 | 59.4 | 55.1 | 51.9 |
 | Same on the schematic, deg | | 60.6 | 58.8 | 52.9 |
 
-The floorplan, the wiring and the coupling onto the inputs are described in Drawn preamplifier
-OTA. The channel benches still simulate the OTA's schematic.
+The extracted row comes from that run on commit 2d12a4c, the schematic row from `signoff sim
+signoff/ota.toml otaloop --schematic` at each corner. The floorplan, the wiring and the coupling
+onto the inputs are described in Drawn preamplifier OTA. The channel benches still simulate the
+OTA's schematic.
 
 ## Getting started
 
