@@ -6,8 +6,8 @@ fix that was taken. Every figure is from a schematic simulation, at tt unless a 
 Where an entry names a bench (``loop``, ``hit``, ``dnl`` and so on), the figure comes from
 ``signoff sim`` of that bench. The other figures come from scratch ngspice decks of the block
 alone (the OTA in unity feedback, the CSA and shaper in the two-hit sequence), which are not
-kept in the project. The entries on the drawn OTA come from ``signoff run signoff/ota.toml``
-with ``--only drc,lvs``.
+kept in the project. The entries on the drawn OTA come from its DRC and LVS checks
+(``signoff run signoff/ota.toml --only drc`` and ``signoff extract signoff/ota.toml ota``).
 
 OTA locked with its outputs at vdd
 ----------------------------------
