@@ -25,7 +25,7 @@ its reference divider and its trunks to the right. From the bottom up:
      - Arrangement
    * - (below)
      - rrt and rrb, crt and crb; rcb and rpb
-     - eight 24 um rppd segments each, joined head to head on Metal1
+     - rrt and rrb eight 24 um rppd segments each, rcb two, joined head to head on Metal1
    * - bias_n
      - mnb, mnb2, mnpb, mnk
      - one island on the ibias gate line
@@ -76,11 +76,12 @@ Metal3 trunks join the straps of a net, with a Via2 wherever a trunk crosses a s
 net. Metal4 is used only for the reset capacitor plates and the CMFB reference capacitors,
 Metal5 and TopMetal1 only in and beside the MIM devices.
 
-The input trunks run over the pair at 1 um either side of the centre line. Of the nets that
-would upset the release step, cc and ccb stay above the output rows, outp and outn stay in the
-top four rows, and vcm runs on the right edge of the core, all at least 24 um from an input
-wire. The CMFB shunt switch mdeg, the one device of ccb below the switch rows, sits at the right
-end of the load row, two rows above the pair. The extraction finds these couplings:
+The input trunks run over the pair at 1 um either side of the centre line. The nets that would
+upset the release step keep away from them. cc and ccb stay in the switch rows, apart from one
+ccb branch down the right edge to the CMFB shunt switch mdeg at the end of the load row, two
+rows above the pair. outp and outn stay in the top three rows and the capacitors above them,
+and vcm runs down the right edge of the core. None of them comes within 24 um of an input wire.
+The extraction finds these couplings:
 
 .. list-table::
    :header-rows: 1
