@@ -8,7 +8,7 @@ export PYTHON_EXE
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings clean
+.PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings headroom clean
 
 all: rtl gmid
 
@@ -45,8 +45,9 @@ layout-picture: build/gds/ota.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/gds/ota.gds doc/ota_layout.png
 
 # main job: two hits through the whole channel at tt
-hit: setup rtl
-	$(SIGNOFF) sim signoff/aquaslope.toml hit --corner tt
+hit: setup rtl layout
+	@echo "Simulating a 4 fC and a 40 fC hit through the whole channel at tt (about 2 minutes)..."
+	$(SIGNOFF) sim signoff/aquaslope.toml hit --corner tt --samples 0
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
@@ -56,8 +57,13 @@ check: test layout
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # each block's shortest bench at the crossing corners, outside CI
-crossings: setup rtl
+crossings: setup rtl layout
 	$(SIGNOFF) sim benches/crossings.toml hit loop shloop startup comparator dnl bias --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml headroom --schematic --out build/crossings-headroom
+
+# device headroom of the OTA on its schematic at the sign-off corners
+headroom: setup
+	$(SIGNOFF) sim benches/design.toml headroom --schematic --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build

@@ -62,34 +62,10 @@ vshr shr 0 0
 
 
 .control
-save all @n.xota.xmp1.nsg13_lv_pmos[vds] @n.xota.xmp1.nsg13_lv_pmos[vdss]
-+ @n.xota.xmpt.nsg13_lv_pmos[vds] @n.xota.xmpt.nsg13_lv_pmos[vdss]
-+ @n.xota.xmn1.nsg13_lv_nmos[vds] @n.xota.xmn1.nsg13_lv_nmos[vdss]
-+ @n.xota.xmn3.nsg13_lv_nmos[vds] @n.xota.xmn3.nsg13_lv_nmos[vdss]
-+ @n.xota.xmnc1.nsg13_lv_nmos[vds] @n.xota.xmnc1.nsg13_lv_nmos[vdss]
-+ @n.xota.xmpc1.nsg13_lv_pmos[vds] @n.xota.xmpc1.nsg13_lv_pmos[vdss]
-+ @n.xota.xmpf1a.nsg13_lv_pmos[vds] @n.xota.xmpf1a.nsg13_lv_pmos[vdss]
-+ @n.xota.xm5.nsg13_lv_pmos[vds] @n.xota.xm5.nsg13_lv_pmos[vdss]
-+ @n.xota.xm7.nsg13_lv_nmos[vds] @n.xota.xm7.nsg13_lv_nmos[vdss]
 op
 let supply = v(vdd)
 set supply_value = $&supply
 
-* headroom of the first stage, amplifying
-let hr_pair = 1000 * (abs(@n.xota.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xota.xmp1.nsg13_lv_pmos[vdss]))
-let hr_tail = 1000 * (abs(@n.xota.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xota.xmpt.nsg13_lv_pmos[vdss]))
-let hr_sink = 1000 * (@n.xota.xmn1.nsg13_lv_nmos[vds] - @n.xota.xmn1.nsg13_lv_nmos[vdss])
-let hr_sink_cmfb = 1000 * (@n.xota.xmn3.nsg13_lv_nmos[vds] - @n.xota.xmn3.nsg13_lv_nmos[vdss])
-let hr_ncasc = 1000 * (@n.xota.xmnc1.nsg13_lv_nmos[vds] - @n.xota.xmnc1.nsg13_lv_nmos[vdss])
-let hr_pcasc = 1000 * (abs(@n.xota.xmpc1.nsg13_lv_pmos[vds]) - abs(@n.xota.xmpc1.nsg13_lv_pmos[vdss]))
-let hr_source = 1000 * (abs(@n.xota.xmpf1a.nsg13_lv_pmos[vds]) - abs(@n.xota.xmpf1a.nsg13_lv_pmos[vdss]))
-set hr_pair_value = $&hr_pair
-set hr_tail_value = $&hr_tail
-set hr_sink_value = $&hr_sink
-set hr_sink_cmfb_value = $&hr_sink_cmfb
-set hr_ncasc_value = $&hr_ncasc
-set hr_pcasc_value = $&hr_pcasc
-set hr_source_value = $&hr_source
 let out_cm_amp_mv = 1000 * (v(oa_p) + v(oa_n)) / 2
 set out_cm_amp_mv_value = $&out_cm_amp_mv
 let fold_mv = 1000 * v(xota.f1)
@@ -228,8 +204,6 @@ alter vswing2 dc = 0
 op
 let in_cm_reset_mv = 1000 * (v(inp) + v(inn)) / 2
 set in_cm_reset_mv_value = $&in_cm_reset_mv
-let hr_tail_reset = 1000 * (abs(@n.xota.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xota.xmpt.nsg13_lv_pmos[vdss]))
-set hr_tail_reset_value = $&hr_tail_reset
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 ac dec 40 10k 10G
@@ -298,14 +272,6 @@ echo "a0_db = $a0_db_value"
 echo "a0_swing_db = $&a0_swing_db"
 echo "charge_kept_low_pct = $kept_low_dc_value"
 echo "charge_kept_high_pct = $kept_high_dc_value"
-echo "headroom_pair_mv = $hr_pair_value"
-echo "headroom_tail_mv = $hr_tail_value"
-echo "headroom_tail_reset_mv = $hr_tail_reset_value"
-echo "headroom_sink_mv = $hr_sink_value"
-echo "headroom_sink_cmfb_mv = $hr_sink_cmfb_value"
-echo "headroom_ncascode_mv = $hr_ncasc_value"
-echo "headroom_pcascode_mv = $hr_pcasc_value"
-echo "headroom_source_mv = $hr_source_value"
 echo "fold_mv = $fold_mv_value"
 echo "x_mv = $x_mv_value"
 echo "out_cm_amp_mv = $out_cm_amp_mv_value"
