@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut of the channel, with its cause and the
-fix that was taken. Every figure is from a schematic simulation, at tt unless a corner is named.
+Each entry is a failure met while building the channel, with its cause and the fix that was
+taken. Every figure is from a schematic simulation, at tt unless a corner is named.
 Where an entry names a bench (``loop``, ``hit``, ``dnl`` and so on), the figure comes from
 ``signoff sim`` of that bench. The other figures come from scratch ngspice decks of the block
 alone (the OTA in unity feedback, the CSA and shaper in the two-hit sequence), which are not
@@ -171,7 +171,8 @@ and the feedback, null and pull switches were lengthened to 0.3 and 0.5 um, whic
 nothing. The cause was the bias reference, whose current was still settling 400 ns after the
 ramp, so every offset in the chain moved after the comparators had stored the baseline. Fix in
 the benches: ``rst_n`` is released 600 ns after the ramp, and 9 of 10 samples then count both
-hits at tt. A faster settling of the reference after start-up is left open.
+hits at tt. The reference was later redesigned to settle within 60 ns (see below), and the
+benches now release ``rst_n`` 100 ns after the ramp.
 
 Bias current followed temperature
 ---------------------------------
@@ -276,3 +277,105 @@ Rule slips of the first DRC run
 NMOS rows stacked 0.6 um apart left 0.24 um between the pSD of their ties (pSD.b), so rows are
 now 1 um apart. After the move above, the top straps of rdeg and rdeg2 lay 50 nm apart and their
 Via2 cuts overlapped (V2.a), so rdeg2 went up by another 0.95 um.
+
+Folded OTA short of its gain budget
+-----------------------------------
+
+The plan counted on 58 dB from the folded first stage, but a 925 uA sink of 1 um has only about
+2.5 kOhm of output resistance and the NMOS cascode of 0.5 um an intrinsic gain near 17, so the
+first draft reached 77 dB at tt and 73.6 dB at ff, 85 C, 1.08 V. Fix: the pair runs at 0.4 mA in
+weak inversion (1080/0.5 um, so gm stays near 8 mS), the sinks carry 0.6 mA at 2 um, the NMOS
+cascodes are 1 um long. ``loop`` gives 86.8 to 87.4 dB over the corners.
+
+Output common mode off by 150 mV
+--------------------------------
+
+With the CMFB on the folding sinks and PMOS folding sources from vbp, the output common mode
+sat 150 mV off its reference, and after a cascode on the NMOS reference branch 180 mV off the
+other way. The x node's common mode follows any current imbalance at x through the whole
+first-stage resistance, so the static error is the imbalance over the CMFB transconductance,
+which the shared Miller capacitor keeps small. Fix: the folding sources became a common-mode
+diode (two halves a side, gated by x1 and x2), which defines the common mode of x locally. The
+output common mode is now within 50 mV of ``vcm_amp`` at every corner (``loop``).
+
+AC operating point in the second stable state
+---------------------------------------------
+
+The folded OTA's reset loop fell into its second stable state (inputs and outputs near vdd) in
+every bench operating point: source stepping failed, and the transient fallback went there too.
+A 1 GOhm hold let the feedback switch's off-state leakage lift the inputs by 0.37 V, and an
+ideal source that followed the outputs held the latched state against any clamp. Fix: the
+inputs are held through 1 GH and 100 kOhm from ``vcm_rst`` plus half the output difference, and
+soft clamps above 0.5 V take the second state away. The benches converge with no fallback.
+
+Transient from a bench inductor started with a kick
+---------------------------------------------------
+
+A transient in the loop bench started with an input jump of 180 mV within attoseconds and a
+drift of the outputs, because ngspice does not carry the inductor currents of the operating
+point into the transient here. Fix: the charge-kept step response runs in its own bench
+(``step``) with a real reset sequence and no bench inductor.
+
+Feedback switch leakage
+-----------------------
+
+A single 40/0.3 um feedback switch leaked about 0.4 nA at tt from the output (0.55 V) into the
+input (0.22 V), and several nA at ff_hot. Its mismatch ramps Cf. Fix: each feedback switch is a
+T of two NMOS halves with the middle held at ``vcm_rst`` while it is open, so the inner half
+sees almost no drain-source voltage.
+
+Reset compensation switch off at ss_cold
+----------------------------------------
+
+The first plate of the reset capacitor was cut by a transmission gate on x, which sits one PMOS
+gate-source voltage under vdd. At ss_cold both halves of that gate were off (x at 0.57 V under
+1.08 V), and the reset margin fell to 28 deg whatever the nulling resistor. Fix: a 400 um PMOS
+alone, with the nulling resistor swept against its resistance at every corner. A capacitor from
+the outputs to the folding nodes, switched by NMOS, was also tried and gave 26 to 45 deg at
+ff_hot and tt with 20 pF.
+
+Reset left a residual that grew with the charge
+-----------------------------------------------
+
+At ss_cold a 40 fC hit left 36 mV at the CSA output after the next reset, and a 4 fC hit 3.8 mV.
+The nulling resistor and the 14 pF reset capacitor left a slow closed-loop pole near their
+zero, so the input difference was still settling with a 13 ns time constant when the feedback
+switch opened, and the noise gain of about 290 multiplied what was left. A stronger null switch
+made it worse (62 mV). Fix: 12 pF and 455 ohm, and a settle phase of 10 cycles. The residual is
+1.4 mV for 40 fC at ss_cold.
+
+CMFB moved to the second stage, and back
+----------------------------------------
+
+To keep the first stage free of the common-mode current step between reset and amplifying, the
+CMFB was moved to part of the second-stage NMOS loads. Its loop gain at DC came to 0.6, because
+the output node is a low-impedance node, and the output common mode sat 140 mV low. The CMFB
+went back to the folding sinks, with sinks of 64/1 um for matching and a release phase of 8
+cycles, so the offset step it causes settles before the clamps open.
+
+Shaper reset stepped the shaper output
+--------------------------------------
+
+``shr`` shorted C2 and R2 until release, which changes the shaper's DC gain for its own offset
+from 2.5 to 1. Over 10 mismatch samples the shaper output moved by up to 15 mV after the clamps
+opened, and in one sample it tripped a comparator with no hit. Fix: ``shr`` opens at the end of
+the null phase, 90 ns before the clamps.
+
+Quarter-size common-mode diode
+------------------------------
+
+A review showed that the mismatch of the split folding sources is a differential conductance
+on x. A fixed folding source with a common-mode diode of a quarter of the current cut that by
+four, but the common-mode loop margin fell to 30 deg and the output common mode moved 100 to
+200 mV, so it was dropped. Over 20 mismatch seeds of ``loop`` at tt (a scratch run of the bench
+under the kit's mismatch models) the full-size diode kept the gain between 82.4 and 104.8 dB and
+the charge kept above 96.9%.
+
+Device headroom unreadable on the extraction
+--------------------------------------------
+
+The loop bench read each device's drain-source and saturation voltage, but the extracted OTA
+has renumbered fingers, so every channel run with the drawn core failed. Fix: the device
+headroom moved to the ``headroom`` bench, which runs on the schematic (``make headroom`` and
+``make crossings``), and ``loop`` prints node levels only.
+
