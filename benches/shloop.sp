@@ -26,6 +26,12 @@ rthr vdd thr 27.6k
 rthrb thr 0 12.2k
 xcomparator1 outp outn thr ref clr clr q1 ibias_c1 vdd 0 comparator
 xcomparator2 outp outn thr ref clr clr q2 ibias_c2 vdd 0 comparator
+* Their floating inputs get a DC path through 1 GOhm, as in the enc bench. Without it the
+* operating point converged only through the transient fallback.
+rdc1p xcomparator1.inp ref 1G
+rdc1n xcomparator1.inn thr 1G
+rdc2p xcomparator2.inp ref 1G
+rdc2n xcomparator2.inn thr 1G
 xq1 q1b q1 vdd 0 sg13g2_inv_1
 xq2 q2b q2 vdd 0 sg13g2_inv_1
 vclr clr 0 0
@@ -39,6 +45,8 @@ let gate_cm_mv = 1000 * (v(gate1) + v(gate2)) / 2
 set gate_cm_shaping_mv = $&gate_cm_mv
 let tail_margin_mv = 1000 * (supply - v(xota.tail) - @n.xota.xmpt.nsg13_lv_pmos[vdss])
 set tail_margin_mv_value = $&tail_margin_mv
+let offset_mv = 1000 * (v(outp) - v(outn))
+set offset_mv_value = $&offset_mv
 
 * shaping
 alter @vinjp[acmag] = 0.5
@@ -108,6 +116,7 @@ echo "pm_cm_deg = $pm_cm_deg_value"
 echo "gate_cm_shaping_mv = $gate_cm_shaping_mv"
 echo "gate_cm_reset_mv = $gate_cm_reset_mv"
 echo "tail_margin_mv = $tail_margin_mv_value"
+echo "offset_mv = $offset_mv_value"
 .endc
 
 .end
