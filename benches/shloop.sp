@@ -6,9 +6,10 @@ vdd vdd 0 {vdd}
 xbias ibias_ota ibias_sh ibias_c1 ibias_c2 vcm_rst vcm_amp vcm_sh vdd 0 bias
 xload ibias_ota ibias_ota 0 0 sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
-* the CSA's outputs, held at its amplifying level
-vcsap csa_p vcm_amp 0
-vcsan csa_n vcm_amp 0
+* The CSA's outputs, held at its amplifying level. Buffered, because the CSA drives R1 and the
+* bias cell's vcm_amp only serves as its reference.
+ecsap csa_p 0 vcm_amp 0 1
+ecsan csa_n 0 vcm_amp 0 1
 
 * shaper OTA and network apart, with Middlebrook injection between them
 xota gate2 gate1 oa_p oa_n vcm_sh ibias_sh vdd 0 ota_shaper
@@ -38,6 +39,8 @@ vclr clr 0 0
 vshr shr 0 0
 
 .control
+* The default DC iteration limit left some operating points to the transient fallback.
+option itl1=500
 op
 let supply = v(vdd)
 set supply_value = $&supply
