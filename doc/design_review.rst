@@ -94,9 +94,9 @@ switch resistance, which comes from a scratch ngspice run of the DAC alone at ss
    * - C2
      - With C2 shorted the shaper's level shift vanished and its PMOS pair starved in reset.
      - major
-     - The shift sits between each summing node and its OTA gate (28 kOhm bypassed by 1 pF),
-       fed by a 10 uA source at the summing node and a sink at the gate.
-     - ``shloop`` prints the gate level in both states (308 mV shaping, 298 mV in reset at tt)
+     - The shift sits between each summing node and its OTA gate, an NMOS source follower
+       per side with a 6 kOhm load and its drain on a PMOS diode.
+     - ``shloop`` prints the gate level in both states (313 mV shaping, 341 mV in reset at tt)
        and ``shaper_pm_reset``.
    * - C3
      - Amplifying phase margin and ENC were taken at the reset common mode, which hides a

@@ -203,3 +203,77 @@ Bias settling judged against the other cell
 The ``bias`` bench compared the cell on the 1 us ramp with the operating point of the cell on
 the 200 ns ramp. Under mismatch the two cells draw differently, so ``settle_slow_ns`` found no
 settling in 8 of 10 samples at tt. Fix: each cell is judged against its own operating point.
+
+Shaper loop bench converged only through the transient fallback
+---------------------------------------------------------------
+
+With both comparators armed, their inner inputs had no DC path in ``shloop``, and every
+operating point of the bench fell back to the transient op. Fix: 1 GOhm from each inner input
+to its clamp level, as in the ``enc`` bench.
+
+Shaper output noise set by the preamplifier
+-------------------------------------------
+
+The ``enc`` bench gave 5.16 mV rms at the shaper output at tt. A device breakdown of the same
+run put about 95% of the noise power in the CSA and the detector resistors, and 1.04 mV rms in
+the shaper, most of it the flicker noise of the 2.5 um2 level-shift sources. A noiseless shaper
+would still leave about 5.05 mV, so a total under 4 mV cannot come from the shaper. The new
+level shift halves the shaper's own noise (0.55 mV), and the total is 5.13 mV.
+
+Shaper offset from the level-shift currents
+-------------------------------------------
+
+The 10 uA source and sink of each side were single 2.5/1 um devices, and their mismatch through
+the 28 kOhm shift and through R2 gave an output offset of 55 mV sigma in the shaping state (10
+samples at tt). Fix: an NMOS source follower per side sets the shift, so only its threshold
+mismatch counts, and its 6 kOhm rppd load draws no current from the summing node.
+
+Shaper OTA loads dominated the offset
+-------------------------------------
+
+With the followers in place, the 24/0.5 um CMFB loads of the shaper OTA, in moderate inversion,
+left 4.7 mV sigma at the output. Fix: no cascodes, 6 um long loads in strong inversion split
+into a fixed part (50 uA) and a smaller part set by the CMFB (22 uA), and a 120/1 um input pair.
+The CMFB part stays small because long loads on vcmfb cost 10 deg of common-mode margin. The
+output offset is now 1.8 mV sigma over 10 samples (1.4 mV expected from the sensitivities).
+
+Second stable state of the shaper in reset
+------------------------------------------
+
+With shr closed the summing node sits at the output, and a state with both outputs near vdd,
+the gates above the input pair's range and the pair cut off is stable. The first cut has it
+too, and although a supply ramp from zero does not reach it, one of the 10 mismatch samples of
+``shloop`` at tt landed there, as did the operating point with the follower shift at tt and
+ff_hot. Bleeders into the first-stage outputs and a third input device on the tail did not
+break it at every corner, because the CMFB could not turn the loads off far enough. Fix: each
+follower drain sits on a PMOS diode that holds the gate about 0.1 V under the level where the
+pair cuts off, and outputs pushed to vdd and released now return to the normal state at every
+corner.
+
+Wide PMOS finger far above its threshold
+----------------------------------------
+
+The first drain diode was drawn as one 80 um finger and sat 0.25 V further under vdd than
+planned, which put the followers in triode. The kit's lv PMOS model gives a threshold of 0.35 V
+for 10 um fingers, 0.51 V at 40 um and 0.59 V at 80 um, while the NMOS moves little. Fix: 10 um
+fingers, as in the rest of the OTA.
+
+Shaper reset margin short with the follower shift
+-------------------------------------------------
+
+The reset loop crossed near 120 MHz with 40 deg at tt and 34 deg at ff_hot. The followers'
+output pole on the input pair's gates and the shr switch resistance on the followers' inputs
+both sit near that crossover. A larger nulling resistor made it worse, because it flattens the
+OTA's gain above 90 MHz, and it also raised the output noise. Fix: Cc of 1 pF with 1.5 kOhm, the
+input pair at 120 um2 instead of 160 um2, and 50 uA in each follower. The shaping loop now
+crosses at 28 to 34 MHz, about half of the first cut, and the shaped edge reaches 30% of its step
+about 1.8 ns later at tt.
+
+Operating points at ff_hot fell back to the transient op
+--------------------------------------------------------
+
+In ``enc`` at ff_hot four of five operating points of the whole channel needed the transient
+fallback after the shaper change. The first cut does the same when its CMFB degeneration is
+changed by 4%, so the default 100 DC iterations are marginal there. Fix: ``enc`` and ``shloop``
+set ``itl1`` to 500, which leaves the first cut's figures unchanged, and the shaper's CMFB
+degeneration stays at 2 kOhm.
