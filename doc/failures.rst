@@ -211,6 +211,13 @@ With both comparators armed, their inner inputs had no DC path in ``shloop``, an
 operating point of the bench fell back to the transient op. Fix: 1 GOhm from each inner input
 to its clamp level, as in the ``enc`` bench.
 
+Shaper loop bench loaded the bias reference
+-------------------------------------------
+
+In ``shloop`` the CSA outputs were voltage sources on the bias cell's ``vcm_amp``, so R1 took
+its current from that reference. In a reset state with both outputs near vdd this lifted
+``vcm_amp`` and ``vcm_sh`` by 0.2 V. Fix: the CSA outputs are buffered copies of ``vcm_amp``.
+
 Shaper output noise set by the preamplifier
 -------------------------------------------
 
