@@ -55,7 +55,7 @@ vthr1 thr1_level 0 {code1 * 0.25e-3 * vdd / 1.2 - offset_3sigma - release_move}
 
 .control
 * The default DC iteration limit left some operating points to the transient fallback.
-option itl1=500
+option itl1=1000
 op
 let thr1_net = v(thr1_level)
 set thr1_net_value = $&thr1_net

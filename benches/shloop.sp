@@ -40,7 +40,7 @@ vshr shr 0 0
 
 .control
 * The default DC iteration limit left some operating points to the transient fallback.
-option itl1=500
+option itl1=1000
 op
 let supply = v(vdd)
 set supply_value = $&supply

@@ -242,7 +242,9 @@ With the followers in place, the 24/0.5 um CMFB loads of the shaper OTA, in mode
 left 4.7 mV sigma at the output. Fix: no cascodes, 6 um long loads in strong inversion split
 into a fixed part (50 uA) and a smaller part set by the CMFB (22 uA), and a 120/1 um input pair.
 The CMFB part stays small because long loads on vcmfb cost 10 deg of common-mode margin. The
-output offset is now 1.8 mV sigma over 10 samples (1.4 mV expected from the sensitivities).
+output offset is now 2.0 mV sigma over the 10 samples at each corner and 1.6 mV over 40
+samples at tt, against 1.5 mV expected from the sensitivities. Of that, the kit's 2 nm length
+mismatch of the 1 um input pair gives 0.56 mV.
 
 Second stable state of the shaper in reset
 ------------------------------------------
@@ -281,6 +283,7 @@ Operating points at ff_hot fell back to the transient op
 
 In ``enc`` at ff_hot four of five operating points of the whole channel needed the transient
 fallback after the shaper change. The first cut does the same when its CMFB degeneration is
-changed by 4%, so the default 100 DC iterations are marginal there. Fix: ``enc`` and ``shloop``
-set ``itl1`` to 500, which leaves the first cut's figures unchanged, and the shaper's CMFB
+changed by 4%, and 500 iterations still failed for one ordering of the shaper's devices, so the
+default 100 DC iterations are marginal there. Fix: ``enc`` and ``shloop``
+set ``itl1`` to 1000, which leaves the first cut's figures unchanged, and the shaper's CMFB
 degeneration stays at 2 kOhm.
