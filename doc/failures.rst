@@ -284,6 +284,6 @@ Operating points at ff_hot fell back to the transient op
 In ``enc`` at ff_hot four of five operating points of the whole channel needed the transient
 fallback after the shaper change. The first cut does the same when its CMFB degeneration is
 changed by 4%, and 500 iterations still failed for one ordering of the shaper's devices, so the
-default 100 DC iterations are marginal there. Fix: ``enc`` and ``shloop``
-set ``itl1`` to 1000, which leaves the first cut's figures unchanged, and the shaper's CMFB
-degeneration stays at 2 kOhm.
+default 100 DC iterations are marginal there. Fix: ``enc`` and ``shloop`` set ``itl1`` to 1000,
+which leaves the first cut's figures unchanged, and the shaper's CMFB degeneration stays at
+2 kOhm.
