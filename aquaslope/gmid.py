@@ -11,7 +11,7 @@ import numpy as np
 
 from . import kit
 
-LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 0.8, 1.0, 2.0, 6.0)
+LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 0.8, 1.0, 2.0, 6.0, 10.0)
 WIDTH_UM = 10.0
 VDS = 0.6
 STEP = 0.005

@@ -20,7 +20,7 @@ BLOCKS = {
     "ota_shaper": [
         ("input pair", "pmos", 1.0, 13.3, 74e-6, 120),
         ("tail", "pmos", 0.5, 11.3, 147e-6, 80),
-        ("fixed load", "nmos", 6.0, 7.9, 51e-6, 30),
+        ("fixed load", "nmos", 10.0, 7.9, 51e-6, 50),
         ("CMFB load", "nmos", 6.0, 7.5, 22e-6, 12),
         ("second stage", "nmos", 0.5, 10.3, 285e-6, 30),
         ("second-stage load", "pmos", 0.5, 11.3, 285e-6, 150),

@@ -225,7 +225,7 @@ The ``enc`` bench gave 5.16 mV rms at the shaper output at tt. A device breakdow
 run put about 95% of the noise power in the CSA and the detector resistors, and 1.04 mV rms in
 the shaper, most of it the flicker noise of the 2.5 um2 level-shift sources. A noiseless shaper
 would still leave about 5.05 mV, so a total under 4 mV cannot come from the shaper. The new
-level shift halves the shaper's own noise (0.55 mV), and the total is 5.13 mV.
+level shift halves the shaper's own noise (0.56 mV), and the total is 5.13 mV.
 
 Shaper offset from the level-shift currents
 -------------------------------------------
@@ -239,12 +239,12 @@ Shaper OTA loads dominated the offset
 -------------------------------------
 
 With the followers in place, the 24/0.5 um CMFB loads of the shaper OTA, in moderate inversion,
-left 4.7 mV sigma at the output. Fix: no cascodes, 6 um long loads in strong inversion split
-into a fixed part (50 uA) and a smaller part set by the CMFB (22 uA), and a 120/1 um input pair.
-The CMFB part stays small because long loads on vcmfb cost 10 deg of common-mode margin. The
-output offset is now 2.0 mV sigma over the 10 samples at each corner and 1.6 mV over 40
-samples at tt, against 1.5 mV expected from the sensitivities. Of that, the kit's 2 nm length
-mismatch of the 1 um input pair gives 0.56 mV.
+left 4.7 mV sigma at the output. Fix: no cascodes, long loads in strong inversion split into a
+fixed part (50 uA, 10 um long) and a smaller part set by the CMFB (22 uA, 6 um long), and a
+120/1 um input pair. The CMFB part stays small because long loads on vcmfb cost 10 deg of
+common-mode margin. The output offset is now 2.0 mV sigma over the 10 samples at each corner and
+1.6 mV over 40 samples at tt, against 1.5 mV expected from the sensitivities. Of that, the kit's
+2 nm length mismatch of the 1 um input pair gives 0.56 mV.
 
 Second stable state of the shaper in reset
 ------------------------------------------

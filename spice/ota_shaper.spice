@@ -7,7 +7,7 @@ xmnb ibias ibias vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68
 xmnb2 vbp ibias vss vss sg13_lv_nmos w=12.5u l=1u ng=5 as=2.75p ad=2.75p ps=17.2u pd=17.2u       ; 50 uA into the PMOS diode
 xmpb vbp vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u          ; 10 um unit fingers as in the OTA
 xmpf vbf vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmnf vbf vbf vss vss sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u           ; 20 uA, the fixed loads mirror it 2.5 times
+xmnf vbf vbf vss vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u           ; 20 uA, the fixed loads mirror it 2.5 times
 
 * input pair and tail
 xmpt tail vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u         ; 133 uA
@@ -15,10 +15,10 @@ xmp1 x1 inp tail vdd sg13_lv_pmos w=120u l=1u ng=8 as=27.3p ad=22.8p ps=153.6u p
 xmp2 x2 inn tail vdd sg13_lv_pmos w=120u l=1u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u
 
 * NMOS load, a fixed part and a part set by the CMFB
-* Both are 6 um long and in strong inversion, so their mismatch reaches the input divided by
-* 2.4 and 6. The CMFB part is kept small, so vcmfb stays fast.
-xmnl1 x1 vbf vss vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u            ; 50 uA
-xmnl2 x2 vbf vss vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+* Both are long and in strong inversion, so their mismatch reaches the input divided by 2.4
+* and 6. The CMFB part is kept small and shorter, so vcmfb stays fast.
+xmnl1 x1 vbf vss vss sg13_lv_nmos w=50u l=10u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u            ; 50 uA
+xmnl2 x2 vbf vss vss sg13_lv_nmos w=50u l=10u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u
 xmn3 x1 vcmfb vss vss sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u          ; 22 uA, two thirds of the CMFB diode
 xmn4 x2 vcmfb vss vss sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
