@@ -87,8 +87,10 @@ it now stands in the channel architecture note. Figures in the table are schemat
    * - C2
      - With C2 shorted the shaper's level shift vanished and its PMOS pair starved in reset.
      - major
-     - The shift sits between each summing node and its OTA gate.
-     - ``shloop`` prints the gate level in both states.
+     - The shift sits between each summing node and its OTA gate, an NMOS source follower
+       per side with a 6 kOhm load and its drain on a PMOS diode.
+     - ``shloop`` prints the gate level in both states (313 mV shaping, 341 mV in reset at tt)
+       and ``shaper_pm_reset``.
    * - C3
      - Amplifying phase margin and ENC were taken at the reset common mode.
      - major
