@@ -17,19 +17,18 @@ xc21 outp sum1 cap_cmim w=12.9u l=12.9u               ; C2 0.25 pF, 15 ns with R
 xc22 outn sum2 cap_cmim w=12.9u l=12.9u
 
 * level shift between each summing node and its OTA gate
-* A source follower sets each shift, so it rests on matched thresholds and not on matched
-* currents, draws no current from the summing node and also holds while shr is closed.
-* The network no longer uses ibias.
-xmsf1 drain1 sum1 gate1 vss sg13_lv_nmos w=300u l=1u ng=30 as=60p ad=57p ps=332u pd=311.4u      ; weak inversion, 300 um2 for 0.32 mV pair sigma
-xmsf2 drain2 sum2 gate2 vss sg13_lv_nmos w=300u l=1u ng=30 as=60p ad=57p ps=332u pd=311.4u
-xrsk1 gate1 vss vss rppd w=4u l=92.3u b=0             ; 6 k, 50 uA at tt, wide for 0.1% matching
-xrsk2 gate2 vss vss rppd w=4u l=92.3u b=0
-
-* Each drain sits one PMOS gate-source voltage under vdd. In reset, with the summing node at the
-* output, a state with both outputs near vdd and the gates above the input pair's range would
-* otherwise be stable. The diode keeps the gates low enough there for the pair to conduct.
-xmsd1 drain1 drain1 vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u     ; about 0.1 V above the pair's source-gate voltage
-xmsd2 drain2 drain2 vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* The 10 uA enters at the summing node and leaves at the gate, so it never flows in R1 or R2
+* and the 0.28 V shift also holds while shr shorts C2.
+xmlsd lsp ibias vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; mirrors the OTA's 10 uA diode on ibias
+xmlsp lsp lsp vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmlss1 sum1 lsp vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmlss2 sum2 lsp vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmlsk1 gate1 ibias vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmlsk2 gate2 ibias vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xrls1 sum1 gate1 vss rppd w=0.5u l=54u b=0            ; 28 k
+xrls2 sum2 gate2 vss rppd w=0.5u l=54u b=0
+xcls1 sum1 gate1 cap_cmim w=25.8u l=25.8u             ; 1 pF bypass, five times the gate
+xcls2 sum2 gate2 cap_cmim w=25.8u l=25.8u
 
 * reset shorts C2 and R2
 xinvshr shrb shr vdd vss sg13g2_inv_1
