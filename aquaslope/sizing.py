@@ -18,15 +18,11 @@ BLOCKS = {
         ("CMFB diode", "nmos", 0.5, 14, 100e-6, 24),
     ],
     "ota_shaper": [
-        ("input pair", "pmos", 1.0, 13.3, 74e-6, 120),
-        ("tail", "pmos", 0.5, 11.3, 147e-6, 80),
-        ("fixed load", "nmos", 10.0, 7.9, 51e-6, 50),
-        ("CMFB load", "nmos", 6.0, 7.5, 22e-6, 12),
-        ("second stage", "nmos", 0.5, 10.3, 285e-6, 30),
-        ("second-stage load", "pmos", 0.5, 11.3, 285e-6, 150),
-    ],
-    "shaper": [
-        ("level-shift follower", "nmos", 1.0, 27, 52e-6, 300),
+        ("input pair", "pmos", 0.5, 15.5, 67e-6, 80),
+        ("tail", "pmos", 0.5, 12, 133e-6, 80),
+        ("load", "nmos", 0.5, 16, 67e-6, 24),
+        ("second stage", "nmos", 0.5, 10, 300e-6, 30),
+        ("second-stage load", "pmos", 0.5, 12, 300e-6, 180),
     ],
     "comparator": [
         ("preamplifier pair", "pmos", 0.3, 13, 40e-6, 20),

@@ -1,7 +1,13 @@
 * Sequencer cosimulation for the channel benches
 
 * Bench clock and reset
-vseq_clk seq_clk 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+* The clock feeds only the cosimulated logic, so it is a digital oscillator: rising edges at
+* 2.56 ns and every 5 ns after, where a 100 ps analog pulse through the input bridge crossed.
+* The analog pulse put four breakpoints in every period and doubled the run time of each bench.
+vseq_clk_rate seq_clk_rate 0 1
+aseq_clk seq_clk_rate seq_d_clk seq_clock
+.model seq_clock d_osc cntl_array=[0 2] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=0
++ rise_delay=60p fall_delay=60p
 vseq_rst seq_rst_n 0 pwl(0 0 {t_rst_release} 0 {t_rst_release + 100p} {vdd})
 
 * Comparator outputs leave through a kit inverter load
@@ -9,7 +15,7 @@ xseq_q1 seq_q1_n q1 vdd 0 sg13g2_inv_1
 xseq_q2 seq_q2_n q2 vdd 0 sg13g2_inv_1
 
 * Into the logic
-aseq_in [seq_clk seq_rst_n seq_q1_n seq_q2_n] [seq_d_clk seq_d_rst_n seq_d_q1_n seq_d_q2_n] seq_adc
+aseq_in [seq_rst_n seq_q1_n seq_q2_n] [seq_d_rst_n seq_d_q1_n seq_d_q2_n] seq_adc
 .model seq_adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 
 * The d_cosim lists map in order onto in[3:0] and out[8:0], top bit first

@@ -81,8 +81,10 @@ That sets the length of the settle phase (below).
 Feedback, null and their switches
 ---------------------------------
 
-Each feedback switch is a T of two 20/0.13 um NMOS halves with the middle held at VCM_RST by a
-small NMOS while the switch is open. An open single switch leaked several nA from the output
+Each feedback switch is a T of NMOS halves, 20/0.13 um on the output side and 10/0.13 um on the
+input side, with the middle held at VCM_RST by a 2/0.13 um NMOS while the switch is open. The
+inner half is the narrower one, because its channel charge lands on the input and its mismatch
+stays there as a step. An open single switch leaked several nA from the output
 into the input at ff_hot, and the mismatch of that leakage ramped the shaper output by tens of
 mV per us. With the middle held, the inner half sees almost no drain-source voltage.
 
@@ -111,8 +113,8 @@ CMFB current step
 Shaper reset
    Shorting C2 and R2 changes the shaper's DC gain for its own offset from 2.5 to 1, so the
    shaper output stepped by 1.5 times its offset (up to 40 mV) when shr opened. `shr` now
-   opens when the null phase ends, 80 ns before the clamps, so that step is settled when they
-   open.
+   opens when the feedback phase ends, 95 ns before the clamps, so that step is settled when
+   they open.
 
 The budget is a shaper output that moves by at most 3 mV from clamp release to 150 ns later,
 at 3 sigma of the mismatch samples and at every corner, printed by `hit` as `release_step_mv`.
@@ -172,7 +174,7 @@ Reset timing
      - 1
      - 1
    * - release
-     - 5
+     - 8
      - 0
      - 0
      - 0

@@ -87,10 +87,12 @@ it now stands in the channel architecture note. Figures in the table are schemat
    * - C2
      - With C2 shorted the shaper's level shift vanished and its PMOS pair starved in reset.
      - major
-     - The shift sits between each summing node and its OTA gate, an NMOS source follower
-       per side with a 6 kOhm load and its drain on a PMOS diode.
-     - ``shloop`` prints the gate level in both states (313 mV shaping, 341 mV in reset at tt)
-       and ``shaper_pm_reset``.
+     - The shift sits between each summing node and its OTA gate: 10 uA enters at the
+       summing node and leaves at the gate through 28 kOhm, bypassed by 1 pF, so it never flows
+       in R1 or R2 and holds while shr shorts C2. A source-follower shift was tried and
+       dropped (failure notes).
+     - ``shloop`` prints the gate level in both states (``gate_cm_shaping_mv``,
+       ``gate_cm_reset_mv``) and ``shaper_pm_reset``.
    * - C3
      - Amplifying phase margin and ENC were taken at the reset common mode.
      - major
@@ -222,7 +224,8 @@ it now stands in the channel architecture note. Figures in the table are schemat
      - VDD-ratiometric thresholds leave no valid codes unless the noise at the comparator is
        at most about 0.3 fC.
      - major
-     - Lower shaper noise, codes from the measured noise at each corner.
+     - Codes from the measured noise at each corner. The shaper adds about 4% of the noise
+       power, so a quieter shaper was tried and dropped (failure notes).
      - ``enc`` (``thr1_margin_sigma``) at every corner.
    * - E7
      - rsil spread alone moves the reference current by 16% at res_bcs.

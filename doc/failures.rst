@@ -359,7 +359,7 @@ Shaper reset stepped the shaper output
 ``shr`` shorted C2 and R2 until release, which changes the shaper's DC gain for its own offset
 from 2.5 to 1. Over 10 mismatch samples the shaper output moved by up to 15 mV after the clamps
 opened, and in one sample it tripped a comparator with no hit. Fix: ``shr`` opens at the end of
-the null phase, 90 ns before the clamps.
+the feedback phase, 95 ns before the clamps.
 
 Quarter-size common-mode diode
 ------------------------------
@@ -399,66 +399,64 @@ Shaper output noise set by the preamplifier
 The ``enc`` bench gave 5.16 mV rms at the shaper output at tt. A device breakdown of the same
 run put about 95% of the noise power in the CSA and the detector resistors, and 1.04 mV rms in
 the shaper, most of it the flicker noise of the 2.5 um2 level-shift sources. A noiseless shaper
-would still leave about 5.05 mV, so a total under 4 mV cannot come from the shaper. The new
-level shift halves the shaper's own noise (0.56 mV), and the total is 5.13 mV.
+would still leave about 5.05 mV, so a total under 4 mV cannot come from the shaper. The
+follower shaper below halved the shaper's own noise (0.56 mV, 5.13 mV in all), but it was
+dropped, so the shaper keeps its first-cut level shift and its 1.04 mV.
 
 Shaper offset from the level-shift currents
 -------------------------------------------
 
-The 10 uA source and sink of each side were single 2.5/1 um devices, and their mismatch through
-the 28 kOhm shift and through R2 gave an output offset of 55 mV sigma in the shaping state (10
-samples at tt). Fix: an NMOS source follower per side sets the shift, so only its threshold
-mismatch counts, and its 6 kOhm rppd load draws no current from the summing node.
+The 10 uA source and sink of each side are single 2.5/1 um devices, and their mismatch through
+the 28 kOhm shift and through R2 gives an output offset of 55 mV sigma in the shaping state (10
+samples of ``shloop`` at tt, a scratch run under the kit's mismatch models). The comparators'
+coupling capacitors store it at every clamp, so no row sees it directly, but it takes part of
+the shaper's output swing. A follower shaper (the next four entries) cut it to 2.0 mV sigma and
+was dropped; the offset is open.
 
-Shaper OTA loads dominated the offset
--------------------------------------
+Follower shaper: level shift and loads
+--------------------------------------
 
-With the followers in place, the 24/0.5 um CMFB loads of the shaper OTA, in moderate inversion,
-left 4.7 mV sigma at the output. Fix: no cascodes, long loads in strong inversion split into a
-fixed part (50 uA, 10 um long) and a smaller part set by the CMFB (22 uA, 6 um long), and a
-120/1 um input pair. The CMFB part stays small because long loads on vcmfb cost 10 deg of
-common-mode margin. The output offset is now 2.0 mV sigma over the 10 samples at each corner and
-1.6 mV over 40 samples at tt, against 1.5 mV expected from the sensitivities. Of that, the kit's
-2 nm length mismatch of the 1 um input pair gives 0.56 mV.
+An NMOS source follower per side set the shift, so only its threshold mismatch counted, with a
+6 kOhm rppd load that drew no current from the summing node. The 24/0.5 um CMFB loads of the
+shaper OTA, in moderate inversion, then left 4.7 mV sigma at the output, so the loads became
+long devices in strong inversion, split into a fixed part (50 uA, 10 um long) and a smaller
+part set by the CMFB (22 uA, 6 um long), with a 120/1 um input pair. The output offset came to
+2.0 mV sigma over 10 samples at each corner and 1.6 mV over 40 samples at tt, against 1.5 mV
+expected from the sensitivities.
 
-Second stable state of the shaper in reset
-------------------------------------------
+Follower shaper: second stable state in reset
+---------------------------------------------
 
 With shr closed the summing node sits at the output, and a state with both outputs near vdd,
 the gates above the input pair's range and the pair cut off is stable. The first cut has it
 too, and although a supply ramp from zero does not reach it, one of the 10 mismatch samples of
 ``shloop`` at tt landed there, as did the operating point with the follower shift at tt and
 ff_hot. Bleeders into the first-stage outputs and a third input device on the tail did not
-break it at every corner, because the CMFB could not turn the loads off far enough. Fix: each
-follower drain sits on a PMOS diode that holds the gate about 0.1 V under the level where the
-pair cuts off, and outputs pushed to vdd and released now return to the normal state at every
-corner.
+break it at every corner, because the CMFB could not turn the loads off far enough. A PMOS
+diode on each follower drain, holding the gate about 0.1 V under the level where the pair cuts
+off, made outputs pushed to vdd return to the normal state in the block bench. Its first cut
+was one 80 um finger, whose threshold in the kit's lv PMOS model (0.59 V, against 0.35 V for
+10 um fingers) put the followers in triode, so it was drawn in 10 um fingers.
 
-Wide PMOS finger far above its threshold
-----------------------------------------
+Follower shaper: reset margin and operating points
+--------------------------------------------------
 
-The first drain diode was drawn as one 80 um finger and sat 0.25 V further under vdd than
-planned, which put the followers in triode. The kit's lv PMOS model gives a threshold of 0.35 V
-for 10 um fingers, 0.51 V at 40 um and 0.59 V at 80 um, while the NMOS moves little. Fix: 10 um
-fingers, as in the rest of the OTA.
+The reset loop crossed near 120 MHz with 40 deg at tt and 34 deg at ff_hot, because the
+followers' output pole and the shr switch resistance sat near that crossover. Cc of 1 pF with
+1.5 kOhm, a 120 um2 input pair and 50 uA in each follower gave the margin back, at a shaping
+crossover of 28 to 34 MHz and an edge about 1.8 ns later. In ``enc`` at ff_hot four of five
+operating points then needed the transient fallback; the first cut does the same when its CMFB
+degeneration is changed by 4%, so the default 100 DC iterations are marginal there. ``enc`` and
+``shloop`` set ``itl1`` to 1000, which is kept and leaves the first cut's figures unchanged.
 
-Shaper reset margin short with the follower shift
--------------------------------------------------
+Follower shaper latched at power-up in the channel
+--------------------------------------------------
 
-The reset loop crossed near 120 MHz with 40 deg at tt and 34 deg at ff_hot. The followers'
-output pole on the input pair's gates and the shr switch resistance on the followers' inputs
-both sit near that crossover. A larger nulling resistor made it worse, because it flattens the
-OTA's gain above 90 MHz, and it also raised the output noise. Fix: Cc of 1 pF with 1.5 kOhm, the
-input pair at 120 um2 instead of 160 um2, and 50 uA in each follower. The shaping loop now
-crosses at 28 to 34 MHz, about half of the first cut, and the shaped edge reaches 30% of its step
-about 1.8 ns later at tt.
-
-Operating points at ff_hot fell back to the transient op
---------------------------------------------------------
-
-In ``enc`` at ff_hot four of five operating points of the whole channel needed the transient
-fallback after the shaper change. The first cut does the same when its CMFB degeneration is
-changed by 4%, and 500 iterations still failed for one ordering of the shaper's devices, so the
-default 100 DC iterations are marginal there. Fix: ``enc`` and ``shloop`` set ``itl1`` to 1000,
-which leaves the first cut's figures unchanged, and the shaper's CMFB degeneration stays at
-2 kOhm.
+In the channel's ``hit`` bench at tt the follower shaper came out of the supply ramp with both
+first-stage outputs pulled to vdd and both shaper outputs near 0 V, and the CMFB had no
+authority to pull them back. The first reset stored that state in the comparators, so ``q2``
+rose before ``q1`` and the first hit was lost; the full sign-off run failed ``function_typical``,
+``timediff_low``, ``timediff_high`` and ``ready``. The block bench had shown recovery only from
+outputs pushed to vdd, not from a ramp with the CSA and clamps around it. Fix: the first-cut
+shaper was put back, which counts both hits (TimeDIFF 6.44 and 0.80 ns at tt, release step
+0.69 mV). A follower shaper needs a start-up path that the channel's own ramp exercises.
