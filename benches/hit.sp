@@ -15,7 +15,9 @@ idet 0 det pwl(0 0 {t_hit1} 0 {t_hit1 + 1n} {0.4 * q_hit1 / 1n} {t_hit1 + 5n} 0
 + v(xchannel.csa_p) v(xchannel.csa_n)
 
 .control
-tran 0.2n 1.15u
+* A 0.3 ns step limit, as in every channel bench: the 4 fC TimeDIFF of the hit bench at tt
+* comes within 6 ps of its value with a 0.1 ns limit.
+tran 0.3n 1.15u
 let shaper_diff = v(xchannel.shaper_p) - v(xchannel.shaper_n)
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,9 @@ idet 0 det pwl(0 0 {t_hit} 0 {t_hit + 1n} {0.4 * q_hit / 1n} {t_hit + 5n} 0)
 
 .save v(vdd) i(vchannel)
 
-.tran 0.2n 1.45u
+* A 0.3 ns step limit, as in every channel bench: the 4 fC TimeDIFF of the hit bench at tt
+* comes within 6 ps of its value with a 0.1 ns limit.
+.tran 0.3n 1.45u
 .meas tran ichannel avg i(vchannel) from=450n to=1.45u
 .meas tran supply find v(vdd) at=450n
 .meas tran power_mw param='ichannel * supply * 1e3'

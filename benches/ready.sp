@@ -12,7 +12,9 @@ idet 0 det pwl(0 0 {t_hit} 0 {t_hit + 1n} {0.4 * q_hit / 1n} {t_hit + 5n} 0)
 .save v(q1) v(q2) v(ready) v(timediff) v(valid) v(vdd) v(xchannel.shaper_p) v(xchannel.shaper_n)
 
 .control
-tran 0.2n 760n
+* A 0.3 ns step limit, as in every channel bench: the 4 fC TimeDIFF of the hit bench at tt
+* comes within 6 ps of its value with a 0.1 ns limit.
+tran 0.3n 760n
 let shaper_diff = v(xchannel.shaper_p) - v(xchannel.shaper_n)
 set wr_singlescale
 set wr_vecnames

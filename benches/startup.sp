@@ -21,7 +21,9 @@ xrl4 replica_c2 replica_c2 0 0 sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p p
 .save v(q1) v(q2) v(ready) v(timediff) v(valid) v(vdd) i(vreplica) @n.xchannel.xshaper.xota.xmnb.nsg13_lv_nmos[ids]
 
 .control
-tran 0.2n 1.55u
+* A 0.3 ns step limit, as in every channel bench: the 4 fC TimeDIFF of the hit bench at tt
+* comes within 6 ps of its value with a 0.1 ns limit.
+tran 0.3n 1.55u
 meas tran ibias_op find i(vreplica) at=0
 meas tran ibias_late find @n.xchannel.xshaper.xota.xmnb.nsg13_lv_nmos[ids] at=1.25u
 set wr_singlescale

@@ -18,7 +18,9 @@ idet 0 det pwl(0 0
 .save v(q1) v(q2) v(ready) v(timediff) v(valid) v(vdd)
 
 .control
-tran 0.2n 1950n
+* A 0.3 ns step limit, as in every channel bench: the 4 fC TimeDIFF of the hit bench at tt
+* comes within 6 ps of its value with a 0.1 ns limit.
+tran 0.3n 1950n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(q1) v(q2) v(ready) v(timediff) v(valid)

@@ -460,3 +460,40 @@ rose before ``q1`` and the first hit was lost; the full sign-off run failed ``fu
 outputs pushed to vdd, not from a ramp with the CSA and clamps around it. Fix: the first-cut
 shaper was put back, which counts both hits (TimeDIFF 6.44 and 0.80 ns at tt, release step
 0.69 mV). A follower shaper needs a start-up path that the channel's own ramp exercises.
+
+Channel benches over the CI budget
+----------------------------------
+
+With the extracted OTA in the channel, a full ``signoff run signoff/aquaslope.toml`` took 29
+minutes on 8 cores and about 200 CPU minutes of simulation, against 30 minutes and 150 CPU
+minutes for the whole CI. The extraction gives the OTA 469 devices, one a finger, against 70 in
+its schematic, so a two-hit ``hit`` run at tt took 312 s against 213 s with the schematic OTA.
+Half of the time went elsewhere: the sequencer's clock was a 100 ps analog pulse read by the
+input bridge, and its four corners a period were breakpoints, after each of which the solver
+restarted from 8 ps steps. Fix: the clock is a digital oscillator (``d_osc``) with its edges
+where the bridge used to see them, since it drives only the cosimulated logic. The same ``hit``
+run takes 152 s, with TimeDIFF within 3 ps and the release step within 1 uV of the pulse clock.
+The channel benches' step limit went from 0.2 to 0.3 ns, which moves the 4 fC TimeDIFF by 3 ps
+against a 0.1 ns limit at tt (6.4299 against 6.4355 ns; 0.2 ns gives 6.4334) and saves 16%. Two
+cheaper ways were tried and dropped: a 0.5 ns step limit moved the 4 fC TimeDIFF by 4 ps with
+the pulse clock and by 14 ps with the digital one, and a 1 ns limit by 1 ns; a reltol of 1e-3
+saved 13% and would leave the millivolt release and baseline figures less resolved. The ``dnl``
+sweep takes 8 points a code instead of 16, with the same figures to 7 digits in two samples, and
+36% less time.
+
+Release step over mismatch
+--------------------------
+
+With a release of 8 cycles the largest shaper move after a clamp release was 0.33 to 3.23 mV
+over the 10 mismatch samples of ``hit`` at tt (rms 1.6 mV, so about 4.9 mV at 3 sigma, against
+the 3 mV design target), and 0.56 to 0.85 mV at the three corners. The waves of the worst sample
+(3) show where it comes from. The CSA output is flat to 0.1 mV through settle and open, then
+steps by about 8 mV when the reset compensation is switched out at the start of release (the
+kick of the compensation switch and the CMFB current step), and has settled to 0.5 mV within
+20 ns. The shaper passes that step on with a slow tail (about 23 ns, slower than its 15 ns
+pole), so 3 mV of it is still to come when the clamps open 40 ns later, and it is the same after
+every reset. The shaper's own offset step when ``shr`` opens, 86 mV in that sample, comes 95 ns
+before the clamps: opening ``shr`` 20 ns earlier moved the worst sample by only 0.07 mV (3.16
+mV, a scratch run of the 10 samples), so it was left as it was. Fix: release of 11 cycles, 15 ns
+longer. With 10 cycles the 10 samples gave 0.19 to 1.98 mV (rms 1.0 mV). ``ready`` rises 15 ns
+later, about 178 ns after a 100 fC hit.

@@ -15,7 +15,7 @@ module sequencer #(
     parameter int FEEDBACK_CYCLES = 4,
     parameter int SETTLE_CYCLES = 10,
     parameter int OPEN_CYCLES = 1,
-    parameter int RELEASE_CYCLES = 8,
+    parameter int RELEASE_CYCLES = 11,
     parameter int ARM_CYCLES = 1
 ) (
     input  logic clk,

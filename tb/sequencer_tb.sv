@@ -13,7 +13,7 @@ module sequencer_tb;
     localparam real TOLERANCE = 0.002;
     localparam int PRINT_LIMIT = 100;
     localparam int SETTLE_CYCLES = 10;
-    localparam int RELEASE_CYCLES = 8;
+    localparam int RELEASE_CYCLES = 11;
     localparam int RESET_CYCLES = 2 + 1 + 4 + SETTLE_CYCLES + 1 + RELEASE_CYCLES + 1;
 
     // Phase table, compensate to arm, switches as {cc, nul, fb, shr, clamp, clr}
