@@ -473,7 +473,7 @@ input bridge, and its four corners a period were breakpoints, after each of whic
 restarted from 8 ps steps. Fix: the clock is a digital oscillator (``d_osc``) with its edges
 where the bridge used to see them, since it drives only the cosimulated logic. The same ``hit``
 run takes 152 s, with TimeDIFF within 3 ps and the release step within 1 uV of the pulse clock.
-The channel benches' step limit went from 0.2 to 0.3 ns, which moves the 4 fC TimeDIFF by 3 ps
+The channel benches' step limit went from 0.2 to 0.3 ns, which moves the 4 fC TimeDIFF by 6 ps
 against a 0.1 ns limit at tt (6.4299 against 6.4355 ns; 0.2 ns gives 6.4334) and saves 16%. Two
 cheaper ways were tried and dropped: a 0.5 ns step limit moved the 4 fC TimeDIFF by 4 ps with
 the pulse clock and by 14 ps with the digital one, and a 1 ns limit by 1 ns; a reltol of 1e-3
