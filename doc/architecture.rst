@@ -6,8 +6,9 @@ The first cut of the channel worked at typical, but its preamplifier OTA reached
 from that. This revision changes the preamplifier OTA, its reset compensation, the feedback and
 null switches, the bias reference, the reset timing and the choice of the threshold codes. The
 shaper, comparators, DAC and the sequencer's phase order stay as the channel architecture
-describes them. Figures quoted here are schematic, from `signoff sim` runs of the named bench on
-the commit that adds this text.
+describes them. Channel figures quoted here come from `signoff run signoff/aquaslope.toml` on
+commit b0c579c, in which the OTA is its extracted layout and the other blocks are schematics;
+crossing figures come from the runs in Crossing-corner runs.
 
 Preamplifier OTA
 ----------------
@@ -55,11 +56,10 @@ it with half of its reference in a degenerated PMOS pair, and sets the CMFB part
 sinks. The sense divider sits outside the OTA cell, so the loop bench breaks both loops at the
 OTA outputs.
 
-The DC gain comes to 86 to 87 dB over the three corners and at least 83.7 dB at the crossings
-(`loop`), and 73.7 to 88 dB at the ends of a 0.3 V swing on each output. The CSA keeps 98% of
-the charge at DC in the low range and 99% in the high range. The Miller capacitor is 60 fF,
-because the devices on x add about 0.25 pF, and the low-range amplifying loop crosses over at
-14.6 to 15.8 MHz.
+The DC gain comes to 86.8 to 87.4 dB over the three corners (`loop`), and 78.3 to 83.1 dB at
+the ends of a 0.3 V swing on each output. The CSA keeps 97.5 to 97.9% of the charge at DC in the
+low range and 99.0 to 99.2% in the high range. The Miller capacitor is 60 fF, because the devices
+on x add about 0.25 pF, and the low-range amplifying loop crosses over at 14.7 to 15.9 MHz.
 
 Reset compensation
 ------------------
@@ -73,7 +73,7 @@ transmission gate. While out, both plates are held through 1 MOhm devices at vpa
 the second stage's current density, the quiescent level of x) and at the CMFB reference, so
 neither the OTA nor a bias line is kicked when they switch.
 
-The reset margin is 54.8 to 62.2 deg over the corners and 52.1 to 63.2 deg at the crossings.
+The reset margin is 52.5 deg at ff_hot, 58.1 deg at tt and 64.5 deg at ss_cold.
 The nulling resistor and the capacitor also leave a slow closed-loop pole near their zero,
 1/(2 pi R C), about 12 MHz, and the input difference that the reset must store settles with it.
 That sets the length of the settle phase (below).
@@ -118,6 +118,10 @@ Shaper reset
 
 The budget is a shaper output that moves by at most 3 mV from clamp release to 150 ns later,
 at 3 sigma of the mismatch samples and at every corner, printed by `hit` as `release_step_mv`.
+What is left after these fixes is mostly the step of about 8 mV at the CSA (in the worst sample)
+when the reset compensation is switched out at the start of release, which the shaper passes on
+with a tail of about 23 ns. A release of 11 cycles leaves 0.30 to 0.37 mV at the three corners
+and 0.10 to 1.92 mV over 30 mismatch samples at tt, 1.94 mV at their mean plus 3 sigma.
 
 Reset timing
 ------------
@@ -174,7 +178,7 @@ Reset timing
      - 1
      - 1
    * - release
-     - 8
+     - 11
      - 0
      - 0
      - 0
@@ -190,9 +194,11 @@ Reset timing
      - 0
      - 0
 
-The reset takes 24 cycles (120 ns), so the channel is ready about 160 ns after a 100 fC hit,
-inside the specification's 200 ns. The 120 ns stretch is given up for a reset that stores the
-offset to the accuracy above.
+The reset takes 30 cycles (150 ns), so the channel is ready 178.1 ns after a 100 fC hit at every
+corner (`ready`), inside the specification's 200 ns. The 120 ns stretch is given up for a reset
+that stores the offset to the accuracy above and lets the release step settle before the clamps
+open: over 10 mismatch samples at tt the largest shaper move after a clamp release is 0.19 to
+1.56 mV with 11 release cycles, against 0.33 to 3.23 mV with 8.
 
 Bias reference
 --------------
@@ -211,3 +217,9 @@ corner, and the lowest charge must settle at least 1.3 times above THR2 plus a 3
 The thresholds scale with VDD. `enc` prints `thr1_margin_sigma` from the noise at the comparator
 input (its own preamplifier included) and the THR1 voltage at that corner's supply. The codes
 are kept in one include file read by every channel bench and by `enc`.
+
+The codes are 134 (33.5 mV at 1.2 V) and 176 (44 mV). THR1 then stands 5.66 noise sigmas clear at
+tt, 5.72 at ss_cold and 5.12 at ff_hot, where the comparator input sees 4.6, 4.0 and 5.7 mV rms.
+The 4 fC step at the comparator input is 65, 60 and 71 mV, 1.35, 1.37 and 1.34 times THR2 plus
+4.5 mV. The noise rule puts THR1 at code 132 or more (set by ff_hot), and the THR2 rule puts
+THR2 at code 182 or less (set by tt and ff_hot); 134 and 176 sit two and six codes inside.

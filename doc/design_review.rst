@@ -72,7 +72,7 @@ it now stands in the channel architecture note. Figures in the table are schemat
    * - R8
      - The ready stretch was out of reach with the planned counts.
      - minor
-     - Still out of reach: the reset is 27 cycles so that it stores the offset (see E2).
+     - Still out of reach: the reset is 30 cycles so that it stores the offset (see E2).
      - ``ready`` (``ready_stretch``), printed and pending.
    * - R9
      - Gating TimeDIFF with the armed state alone cut long pulses.
@@ -103,7 +103,7 @@ it now stands in the channel architecture note. Figures in the table are schemat
      - blocking
      - Folded-cascode first stage, PMOS second stage, long sinks and loads.
      - ``loop`` (``a0_db`` 86.8 to 87.4 over the corners, at least 83.7 dB at the crossings),
-       ``step`` (97.1 to 97.3% kept 50 ns after a charge in the low range).
+       ``step`` (96.7 to 97.3% kept 50 ns after a charge in the low range, OTA extracted).
    * - R11
      - The release step under mismatch trips the comparators.
      - blocking
@@ -123,7 +123,7 @@ it now stands in the channel architecture note. Figures in the table are schemat
    * - R14
      - A reset margin of 48 deg at tt left no room for the layout.
      - minor
-     - 53.2 to 66.7 deg on the schematic over the corners.
+     - 52.5 to 64.5 deg over the corners with the OTA extracted (51.9 to 59.4 deg in ``otaloop``).
      - ``loop`` and ``otaloop`` on the extracted core.
    * - R15
      - A PMOS cascode on the input pair has no headroom at ss_cold.
@@ -138,7 +138,7 @@ it now stands in the channel architecture note. Figures in the table are schemat
    * - R17
      - Five release cycles leave half of the release step for after the clamps open.
      - major
-     - Release is 8 cycles and settle 10.
+     - Release is 11 cycles and settle 10.
      - ``hit`` (``release_step_mv``) and ``ready``.
    * - R18
      - Coupling onto the input nets in the drawn core adds its own release step.
@@ -191,15 +191,15 @@ it now stands in the channel architecture note. Figures in the table are schemat
      - The PMOS-only switch on x is 2.8 kOhm at ss_cold for x at 0.55 V, and exponentially
        worse as x falls, so the reset may not settle.
      - blocking
-     - Not changed. At ss_cold the reset margin is 66.7 deg and the 40 fC residual 1.4 mV,
-       so the switch conducts enough on the schematic. A switch in its own n-well tied to x is
-       the fix if the extracted core or the crossings show it.
+     - Not changed. At ss_cold the reset margin is 64.5 deg with the OTA extracted, and the
+       40 fC residual was 1.4 mV on the schematic, so the switch conducts enough. A switch in
+       its own n-well tied to x is the fix if the crossings show it.
      - ``hit`` and ``loop`` at ss_cold and the crossings.
    * - E2
      - The CMFB current step between reset and amplifying, with the mismatch of the sinks and
        of the split folding sources, gives about 15 mV at the CSA at 3 sigma.
      - blocking
-     - Larger CMFB sinks, release of 8 cycles so that the step settles before the clamps open.
+     - Larger CMFB sinks, release of 11 cycles so that the step settles before the clamps open.
        A quarter-size common-mode diode was tried and cut the common-mode margin to 30 deg.
      - ``hit`` over mismatch and a recorded 30-sample run.
    * - E3
@@ -211,7 +211,7 @@ it now stands in the channel architecture note. Figures in the table are schemat
    * - E4
      - Opening the 400 um PMOS kicks x by about 200 fC, 13 to 31 mV at the CSA at 3 sigma.
      - major
-     - The kick comes at release start, 40 ns before the clamps open.
+     - The kick comes at release start, 55 ns before the clamps open (release of 11 cycles).
      - ``hit`` over mismatch.
    * - E5
      - The mismatch of the split diode halves is a differential conductance on x that can

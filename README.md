@@ -3,14 +3,15 @@
 aquaslope is a charge front-end channel for the readout ASIC of a drift-tube muon tracker, in
 IHP SG13G2 at 1.2 V. It measures the charge of each hit, 4 to 40 fC or 10 to 100 fC, by TimeDIFF:
 the time between two threshold crossings on the leading edge of the shaped pulse. The whole
-chain is then reset, so the channel is ready for the next hit about 120 ns later.
+chain is then reset, and the channel is ready for the next hit 178 ns after a 100 fC hit.
 
-The detector (20 pF behind 50 ohm) drives a fully differential charge-sensitive preamplifier.
-Its two-stage Miller OTA has a continuous-time CMFB and extra compensation with nulling
-resistors that is switched in for the reset. A single-pole shaper (15 ns, gain 1.5) follows, and
-its output is AC-coupled into two latching comparators whose thresholds come from an 8-bit
-two-level resistor string. A SystemVerilog sequencer, cosimulated in ngspice, forms the TimeDIFF
-pulse and runs the reset phases.
+The detector (20 pF behind 50 ohm) drives a fully differential charge-sensitive preamplifier
+(CSA). Its OTA has a folded-cascode first stage with a PMOS input pair, a PMOS common-source
+second stage, a continuous-time CMFB, and a second compensation with a nulling resistor that is
+switched in for the reset. A single-pole shaper (15 ns, gain 1.5) follows, and its output is
+AC-coupled into two latching comparators whose thresholds come from an 8-bit two-level resistor
+string. A SystemVerilog sequencer, cosimulated in ngspice, forms the TimeDIFF pulse and runs the
+reset phases.
 
 ```
              rng      cc nul fb                 shr             clamp clr
@@ -22,69 +23,92 @@ pulse and runs the reset phases.
               +---------------+           +--------------+         ^ thr1 thr2 ref      |
                      ^ ibias, vcm_rst, vcm_amp   ^ ibias, vcm_sh    |                    |
               +--------------------------+                   +-------------+   +----------------+
-              | bias: constant-gm, 10 uA |                   | threshold   |   | sequencer      |
-              | outputs, common modes    |                   | DAC, 8 bit  |   | timediff ready |
+              | bias: beta multiplier,   |                   | threshold   |   | sequencer      |
+              | 10 uA outputs, commons   |                   | DAC, 8 bit  |   | timediff ready |
               +--------------------------+                   +-------------+   | valid, resets  |
                                                                                +----------------+
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation of the blocks as transistors with junction
-areas and estimated wire loads, on the bench named in the row. The limits are the
-specification's.
+The channel figures below come from `signoff run signoff/aquaslope.toml` on commit b0c579c. In
+those runs the preamplifier OTA is simulated as extracted from its drawn layout (wiring
+capacitance included), and every other block from its schematic with junction areas and
+estimated wire loads; the sign-off report labels such mixed runs "on the schematic". The limits
+are the specification's.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Hits counted, 4 fC and 40 fC, low range (`hit`) | 2 | 2 | 2 | 2 |
-| TimeDIFF at 4 fC / 40 fC, ns (`hit`) | | 10.0 / 1.32 | 10.4 / 1.49 | 12.5 / 1.22 |
-| Hits under mismatch, 10 samples (`hit`) | 2 | 9 of 10 samples count 2 | | |
-| Least TimeDIFF drop, low range, ns (`tdlow`) | at least 0.001 | 0.423 | 0.484 | 0.405 |
-| Least TimeDIFF drop, high range, ns (`tdhigh`) | at least 0.001 | 0.251 | 0.291 | 0.231 |
-| ENC, low range, fC (`enc`, .noise estimate) | at most 0.5 | 0.341 | 0.316 | 0.401 |
-| Ready after 100 fC, ns (`ready`) | at most 200 | 123.2 | 123.2 | 123.2 |
-| Baseline 200 ns after 100 fC, mV (`ready`) | at most 2 | 0.28 | 1.37 | 0.02 |
-| CSA phase margin amplifying, deg (`loop`) | at least 55 | 110 | 109 | no figure |
-| CSA phase margin in reset, deg (`loop`) | at least 45 | 48 | 49 | no figure |
-| CSA CMFB margin amplifying / reset, deg (`loop`) | 55 / 45 | 64 / 65 | 64 / 64 | no figure |
-| OTA DC gain, dB (`loop`, design target 66) | | 57.4 | 56.5 | 55.1 |
-| Shaper margin shaping / reset / CMFB, deg (`shloop`) | 55 / 45 / 55 | 85 / 62 / 76 | 86 / 64 / 75 | 85 / 62 / 76 |
-| Reference current after ramp over its operating point (`startup`) | 0.95 to 1.05 | 0.993 | 1.014 | no figure (14.4 uA, +44%) |
-| Threshold DNL, 3 sigma of 30 samples, LSB (`dnl`) | at most 0.5 | 0.088 | | |
-| Total power, mW (`power`) | at most 7 | 5.80 | | |
+| TimeDIFF at 4 fC / 40 fC, ns (`hit`) | | 6.84 / 0.82 | 6.87 / 0.87 | 6.67 / 0.78 |
+| Hits under mismatch, 10 samples at tt (`hit`) | 2 | 2 in every sample | | |
+| Least TimeDIFF drop, low range, ns (`tdlow`) | at least 0.001 | 0.258 | 0.282 | 0.242 |
+| Least TimeDIFF drop, high range, ns (`tdhigh`) | at least 0.001 | 0.173 | 0.180 | 0.158 |
+| ENC, low range, fC (`enc`, .noise estimate) | at most 0.5 (stretch 0.3) | 0.282 | 0.263 | 0.322 |
+| Ready after 100 fC, ns (`ready`) | at most 200 (stretch 120) | 178.1 | 178.1 | 178.1 |
+| Baseline 200 ns after 100 fC, mV (`ready`) | at most 2 | 0.007 | 1.21 | 0.002 |
+| CSA phase margin amplifying, deg (`loop`) | at least 55 | 75.9 | 73.1 | 77.4 |
+| CSA phase margin in reset, deg (`loop`) | at least 45 | 58.1 | 64.5 | 52.5 |
+| CSA CMFB margin amplifying / reset, deg (`loop`) | 55 / 45 | 65.7 / 112.2 | 68.3 / 119.0 | 59.9 / 107.6 |
+| Shaper margin shaping / reset / CMFB, deg (`shloop`) | 55 / 45 / 55 | 85.5 / 62.0 / 76.1 | 86.3 / 62.2 / 75.8 | 83.7 / 62.0 / 75.6 |
+| Reference current after ramp over its operating point (`startup`) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
+| Threshold DNL, 3 sigma of 30 samples at tt, LSB (`dnl`) | at most 0.5 | 0.088 | | |
+| Total power, mW (`power`) | at most 7 | 5.35 | | |
 | Sequencer bench failures / unknown outputs (`logic`, RTL) | 0 / 0 | 0 / 0 | | |
 
-The figures come from the `signoff run` that `.ci/run` made on a clean clone of commit afae08d
-(schematic, no model or extracted figure yet). The thresholds
-are codes 64 (16 mV) and 96 (24 mV) at 1.2 V. The stretch rows (ENC 0.3 fC, ready 120 ns) are
-missed, as the table shows.
+The stretch rows (ENC 0.3 fC at ff_hot, ready 120 ns) are missed and printed. Design figures
+from the same run, which no locked row judges:
 
-Rows that are not met, and parts not built yet, are listed with their reasons in
-`signoff/pending`.
+| Figure (bench) | Design target | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA DC gain, dB (`loop`, `a0_db`) | at least 76 | 87.4 | 86.8 | 86.8 |
+| OTA gain at the ends of a 0.3 V swing, dB (`loop`) | at least 76 | 82.0 | 78.3 | 83.1 |
+| Charge kept at DC, low / high range, % (`loop`) | 95 / 97 | 97.9 / 99.1 | 97.9 / 99.2 | 97.5 / 99.0 |
+| Low-range amplifying crossover, MHz (`loop`) | at least 12 | 15.9 | 15.2 | 14.7 |
+| THR1 over the noise at the comparator input, sigmas (`enc`) | at least 5 | 5.66 | 5.72 | 5.12 |
+| Largest shaper move after a clamp release, mV (`hit`) | at most 3 | 0.34 | 0.30 | 0.37 |
 
-The preamplifier OTA core is drawn (204.6 by 234.2 um) and signed off on its own by
-`signoff run signoff/ota.toml`. The kit's DRC deck finds no error, Magic's extraction matches the
-schematic, and the reset loop of the OTA alone (`otaloop`) keeps these margins on the extraction:
+Over the 10 mismatch samples of `hit` at tt the release move is 0.19 to 1.56 mV. Rows that are
+not met, and parts not built yet, are listed with their reasons in `signoff/pending`. Runs made
+outside CI (each block's bench at the crossing corners, a 30-sample `hit` run, `dnl` at ss_cold)
+are recorded in Crossing-corner runs.
+
+### Threshold codes
+
+The channel benches use codes 134 (THR1, 33.5 mV at 1.2 V) and 176 (THR2, 44 mV); the thresholds
+scale with VDD. THR1 at the comparator input, less a 3-sigma comparator offset (4.5 mV) and the
+release-move budget (3 mV), must stand at least five rms noise sigmas clear at every corner,
+which asks for code 132 or more at ff_hot. The 4 fC step must settle at least 1.3 times above
+THR2 plus the 3-sigma offset, which allows code 182 or less at tt and ff_hot. The reasoning and
+the figures are in Channel architecture, second revision (Thresholds).
+
+### Drawn preamplifier OTA
+
+![OTA core layout](doc/ota_layout.png)
+
+The OTA core is drawn by `layout/ota.py` (204.6 by 234.2 um) and signed off on its own by
+`signoff run signoff/ota.toml`, which ends in SIGNOFF PASS: the kit's KLayout DRC deck finds no
+error, Magic's extraction
+matches the schematic in netgen, and the reset loop of the OTA alone (`otaloop`) keeps these
+margins on the extraction:
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | OTA phase margin in reset, extracted, deg (`otaloop`) | at least 45 | 59.4 | 55.1 | 51.9 |
-| Same on the schematic, deg | | 60.6 | 58.8 | 52.9 |
 
-The extracted row comes from that run on commit 2d12a4c, the schematic row from `signoff sim
-signoff/ota.toml otaloop --schematic` at each corner. The floorplan, the wiring and the coupling
-onto the inputs are described in Drawn preamplifier OTA. The channel benches still simulate the
-OTA's schematic.
+These come from `signoff run signoff/ota.toml` on commit b0c579c. The floorplan, the wiring
+and the coupling onto the inputs are described in Drawn preamplifier OTA.
 
 ## Getting started
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line reads
-SIGNOFF PASS is signed off. Pinned Python packages are in `requirements.txt`.
+`$PDK_ROOT`, KLayout's Python module for the kit's PCells, and the sign-off command `signoff`.
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; with rows still pending
+the channel's run ends in SIGNOFF OPEN. Pinned Python packages are in `requirements.txt`.
 
 Two commands do the whole set-up and work. The first installs what is missing, builds the
-sequencer and runs two hits (4 fC, then 40 fC) through the channel at tt, printing each
-TimeDIFF:
+sequencer and the OTA layout, and runs two hits (4 fC, then 40 fC) through the channel at tt,
+printing each TimeDIFF (the simulation takes about 2 minutes):
 
     make hit
 
@@ -93,9 +117,11 @@ The second runs the tests and every configuration in `signoff/` whole, which is 
 
     make check
 
-`make sizing` prints each block's device sizes from the gm/ID tables, which `make gmid` builds
-from ngspice sweeps of the kit's devices. `make layout` draws the OTA core into
-`build/gds/ota.gds`, and `make layout-picture` renews its picture in `doc/`.
+`make crossings` runs each block's shortest bench at the crossing corners, and `make headroom`
+prints the OTA's device headroom on its schematic at the sign-off corners. `make sizing` prints
+each block's device sizes from the gm/ID tables, which `make gmid` builds from ngspice sweeps of
+the kit's devices. `make layout` draws the OTA core into `build/gds/ota.gds`, and `make
+layout-picture` renews its picture in `doc/`.
 
 ## Layout of the repository
 
@@ -104,9 +130,9 @@ from ngspice sweeps of the kit's devices. `make layout` draws the OTA core into
 | `spice/` | one subcircuit a block: `ota`, `ota_shaper`, `csa`, `shaper`, `comparator`, `dac`, `bias`, `channel` |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `tb/` | the sequencer's self-checking Icarus testbench |
-| `benches/` | ngspice decks, one a bench, and the shared channel and sequencer fragments |
+| `benches/` | ngspice decks, one a bench, the shared channel and sequencer fragments, the threshold codes, and the bench lists of the sign-off and crossing configurations |
 | `aquaslope/` | gm/ID tables, sizing, measurement code run after the benches, logic bench runner |
 | `layout/` | the OTA core's gdstk layout script and its picture script |
 | `signoff/` | the sign-off configurations of the channel and of the drawn OTA, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, their inputs, and the planted faults |
-| `doc/` | design review findings, design failures, the drawn OTA and its picture |
+| `doc/` | channel architecture, design review findings, design failures, crossing runs, the drawn OTA and its picture |
