@@ -6,32 +6,33 @@ vdd vdd 0 pwl(0 0 200n {vdd})
 .param range_level={vdd} t_rst_release=300n
 .include $ROOT/benches/channel.inc
 
-* six log-spaced charges, 250 ns apart
+* six log-spaced charges, each after the channel is ready again: 162 ns after q2, which
+* comes up to 40 ns after the smallest charge at ss_cold, so the gaps shrink with the charge
 idet 0 det pwl(0 0
 + 500n 0 501n {0.4 * 10f / 1n} 505n 0
-+ 750n 0 751n {0.4 * 15.85f / 1n} 755n 0
-+ 1000n 0 1001n {0.4 * 25.12f / 1n} 1005n 0
-+ 1250n 0 1251n {0.4 * 39.81f / 1n} 1255n 0
-+ 1500n 0 1501n {0.4 * 63.1f / 1n} 1505n 0
-+ 1750n 0 1751n {0.4 * 100f / 1n} 1755n 0)
++ 740n 0 741n {0.4 * 15.85f / 1n} 745n 0
++ 960n 0 961n {0.4 * 25.12f / 1n} 965n 0
++ 1175n 0 1176n {0.4 * 39.81f / 1n} 1180n 0
++ 1385n 0 1386n {0.4 * 63.1f / 1n} 1390n 0
++ 1595n 0 1596n {0.4 * 100f / 1n} 1600n 0)
 
 .save v(q1) v(q2) v(ready) v(timediff) v(valid) v(vdd)
 
 .control
 * A 0.3 ns step limit, as in every channel bench: the 4 fC TimeDIFF of the hit bench at tt
 * comes within 6 ps of its value with a 0.1 ns limit.
-tran 0.3n 1950n
+tran 0.3n 1790n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(q1) v(q2) v(ready) v(timediff) v(valid)
 meas tran supply find v(vdd) at=400n
 echo "vdd $&supply" > schedule.txt
 echo "hit 500e-9 10e-15" >> schedule.txt
-echo "hit 750e-9 15.85e-15" >> schedule.txt
-echo "hit 1000e-9 25.12e-15" >> schedule.txt
-echo "hit 1250e-9 39.81e-15" >> schedule.txt
-echo "hit 1500e-9 63.1e-15" >> schedule.txt
-echo "hit 1750e-9 100e-15" >> schedule.txt
+echo "hit 740e-9 15.85e-15" >> schedule.txt
+echo "hit 960e-9 25.12e-15" >> schedule.txt
+echo "hit 1175e-9 39.81e-15" >> schedule.txt
+echo "hit 1385e-9 63.1e-15" >> schedule.txt
+echo "hit 1595e-9 100e-15" >> schedule.txt
 .endc
 
 .end

@@ -165,7 +165,7 @@ Shaper, comparator, DAC and bias
      - 0.30
    * - threshold DNL, worst code of both selectors, LSB (``dnl``, nominal)
      - 0.5 (row, at 3 sigma)
-     - 0.064
+     - no figure (0.064, one fallback point)
      - 0.056
      - 0.093
      - 0.085
@@ -272,3 +272,42 @@ They range from 0.10 to 1.92 mV, with a mean of 0.62 mV and a standard deviation
 1.94 mV at the mean plus 3 sigma, or 2.27 mV at three times their rms, against the 3 mV target.
 The first 10 samples are the 10 of the CI run, with the same seeds. The run took 10.3 minutes on 8
 cores and 78 CPU minutes.
+
+DNL at ss_cold under mismatch
+-----------------------------
+
+CI judges the DNL row at tt only. A 30-sample run at ss_cold (``signoff sim
+signoff/aquaslope.toml dnl --corner ss_cold --samples 30`` on commit b0c579c, schematic DAC)
+was stopped with 14 samples finished (1 to 4, 6, 7, 9 to 12 and 14 to 17), because at ss_cold a
+sample takes 2 to 8 minutes. In 4 of them (6, 10, 12 and 14) one point of the DC sweep
+converged only through ngspice's transient fallback, so by the project's rule they give no
+figure. Samples 1 to 14 were run again with the earlier sweep of 16 points a code, where 3
+samples (3, 4 and 5) had such a point and the others none. Every sample finished in both sweeps
+gave the same worst DNL to six digits, with or without a fallback point. Worst DNL of both
+selectors, in LSB, with the sweeps that had a fallback point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - DNL
+     - Fallback in
+   * - 1, 2, 3, 4
+     - 0.090, 0.097, 0.088, 0.090
+     - 3 and 4: 16-point sweep only
+   * - 5, 6, 7, 8
+     - 0.093, 0.069, 0.082, 0.090
+     - 5: 16-point sweep (the only one run); 6: 8-point sweep only
+   * - 9, 10, 11, 12
+     - 0.086, 0.090, 0.083, 0.087
+     - 10 and 12: 8-point sweep only
+   * - 13, 14, 15, 16, 17
+     - 0.092, 0.086, 0.093, 0.093, 0.081
+     - 14: 8-point sweep only
+
+Sample 5 is the only one with no sweep free of a fallback point. Over the 17 seeds the worst is
+0.097 LSB, against the 0.5 LSB row at 3 sigma, and the 16-point run of samples 1 to 14 prints
+0.107 LSB at 3 sigma; since fallback points are in those sets, the figures stand as a record,
+not as a result. The nominal ``dnl`` at ss_cold_high in the crossing run also had one fallback
+point, so its 0.064 LSB above gives no figure either. A sweep that reaches every code without
+the fallback at ss is open in ``signoff/pending``.

@@ -479,7 +479,12 @@ cheaper ways were tried and dropped: a 0.5 ns step limit moved the 4 fC TimeDIFF
 the pulse clock and by 14 ps with the digital one, and a 1 ns limit by 1 ns; a reltol of 1e-3
 saved 13% and would leave the millivolt release and baseline figures less resolved. The ``dnl``
 sweep takes 8 points a code instead of 16, with the same figures to 7 digits in two samples, and
-36% less time.
+36% less time. The six-hit benches still took 302 to 326 s each under the load of a full run,
+and tdlow at ss_cold 331 s alone, over the 5 CPU-minute budget. Their hits now come 240 to 210
+ns apart, about 30 ns after ready rises at ss_cold (162 ns after q2), and the runs end at 1.79
+instead of 1.95 us; each TimeDIFF moved by 2 ps at most. A Gray-code order of the dnl sweep,
+with one bit moving at a time over 4 points a code, was tried to cut that bench further and
+needed gmin stepping at three times as many points, so it was dropped.
 
 Release step over mismatch
 --------------------------
@@ -497,3 +502,15 @@ before the clamps: opening ``shr`` 20 ns earlier moved the worst sample by only 
 mV, a scratch run of the 10 samples), so it was left as it was. Fix: release of 11 cycles, 15 ns
 longer. With 10 cycles the 10 samples gave 0.19 to 1.98 mV (rms 1.0 mV). ``ready`` rises 15 ns
 later, about 178 ns after a 100 fC hit.
+
+DNL sweep fell back to the transient operating point at ss
+----------------------------------------------------------
+
+At ss_cold under mismatch, and at ss 0 C 1.32 V without it, one point of the ``dnl`` sweep in
+some runs failed gmin and source stepping and converged only through the transient fallback: 4
+of 14 samples with 8 points a code, and 3 of the same 14 seeds with the 16 points a code of the
+earlier sweep, in different samples. The worst DNL of each sample came out the same to six
+digits in both sweeps, so the fallback found the same solution, but such a run gives no figure.
+At tt, where CI judges the row, none of the 30 samples falls back. Not fixed yet: a sweep that
+steps the code bits in a transient, where no point needs an operating point of its own, is the
+next thing to try.
