@@ -484,7 +484,7 @@ and tdlow at ss_cold 331 s alone, over the 5 CPU-minute budget. Their hits now c
 ns apart, about 30 ns after ready rises at ss_cold (162 ns after q2), and the runs end at 1.79
 instead of 1.95 us; each TimeDIFF moved by 2 ps at most. A Gray-code order of the dnl sweep,
 with one bit moving at a time over 4 points a code, was tried to cut that bench further and
-needed gmin stepping at three times as many points, so it was dropped.
+needed gmin stepping at more than five times as many points at tt, so it was dropped.
 
 Release step over mismatch
 --------------------------

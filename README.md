@@ -34,8 +34,9 @@ reset phases.
 The channel figures below come from `signoff run signoff/aquaslope.toml` on commit b0c579c. In
 those runs the preamplifier OTA is simulated as extracted from its drawn layout (wiring
 capacitance included), and every other block from its schematic with junction areas and
-estimated wire loads; the sign-off report labels such mixed runs "on the schematic". The limits
-are the specification's.
+estimated wire loads; the sign-off report labels such mixed runs "on the schematic". The
+`tdlow` and `tdhigh` rows were run again on commit 5c97848, after their hits were moved closer
+together, and gave the same figures to the digits shown. The limits are the specification's.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
