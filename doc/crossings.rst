@@ -311,3 +311,53 @@ Sample 5 is the only one with no sweep free of a fallback point. Over the 17 see
 not as a result. The nominal ``dnl`` at ss_cold_high in the crossing run also had one fallback
 point, so its 0.064 LSB above gives no figure either. A sweep that reaches every code without
 the fallback at ss is open in ``signoff/pending``.
+
+Other runs outside CI
+---------------------
+
+These come from ``signoff sim signoff/aquaslope.toml step settle --corner tt,ss_cold,ff_hot`` and
+from a scratch copy of the ``loop`` and ``enc`` decks, all on commit 828e28f with the OTA
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - charge kept 50 ns after a charge, low / high range, % (``step``)
+     - 97.4 / 99.2
+     - 97.3 / 99.2
+     - 96.9 / 99.1
+   * - peak of the stored 5 mV input difference over its final value after the null opens, %
+       (``settle``, ``settle_kick_pct``)
+     - 38.3
+     - 67.1
+     - 36.2
+   * - its dip under the final value, % (``settle_ring_pct``)
+     - 1.5
+     - 0.0
+     - 3.3
+   * - left 50 ns after the null opens, uV (``settle_left_uv``)
+     - 0.31
+     - 19.3
+     - 0.45
+   * - stored difference, mV (``stored_mv``)
+     - 5.000
+     - 5.000
+     - 5.000
+
+The design review asks for less than 20% overshoot in this transient (R1). The stored difference
+does not ring (its dip stays under 3.3%), but its first peak, which comes as the null switch
+opens and holds its charge kick, is 36 to 67% above the final value; that is not separated here
+from the loop's own overshoot, so the item stays open in ``signoff/pending``.
+
+With the bench inductors of ``loop`` and ``enc`` at 10 GH instead of 1 GH (``lhold1`` and
+``lhold2``), at tt, every phase margin and the ENC came out the same to six digits (75.8877,
+58.0597, 65.6942 and 112.231 deg; 0.281546 fC), so the 1 GH holds do not load the loop.
+
+The six-hit ``tdlow`` took 281 CPU seconds at tt run alone (``signoff sim signoff/aquaslope.toml
+tdlow --corner tt``), within the 5 CPU-minute budget; with 8 runs in parallel in CI each six-hit
+run took 308 to 332 s. The same host ran one ``hit`` run in 128 s early in the day and in 168 s
+later, so these times carry about 30% of spread.

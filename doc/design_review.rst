@@ -29,8 +29,9 @@ it now stands in the channel architecture note. Figures in the table are schemat
      - blocking
      - A nulling resistor in series with each switched capacitor. Now 12 pF and 455 ohm a
        side, with the 400 um PMOS switch on x adding its own resistance.
-     - ``loop`` (``pm_reset``, ``pm_cm_reset``) at every corner and crossing. The settle-edge
-       transient is the ``hit`` bench's reset, whose residual is ``release_step_mv``.
+     - ``loop`` (``pm_reset``, ``pm_cm_reset``) at every corner and crossing, and the
+       ``settle`` bench (5 mV offset, recorded in Crossing-corner runs): no ringing, but a first
+       peak 36 to 67% over the final value, against 20%, so the item is pending.
    * - R2
      - One common mode cannot serve the PMOS tail and the output swing at ss_cold.
      - blocking

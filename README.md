@@ -36,7 +36,8 @@ those runs the preamplifier OTA is simulated as extracted from its drawn layout 
 capacitance included), and every other block from its schematic with junction areas and
 estimated wire loads; the sign-off report labels such mixed runs "on the schematic". The
 `tdlow` and `tdhigh` rows were run again on commit 5c97848, after their hits were moved closer
-together, and gave the same figures to the digits shown. The limits are the specification's.
+together, and gave the same figures to the digits shown; `.ci/run` on a clean clone of commit
+828e28f gave every figure of the table again. The limits are the specification's.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
