@@ -35,17 +35,17 @@ The channel figures below come from `signoff run signoff/aquaslope.toml` on comm
 those runs the preamplifier OTA is simulated as extracted from its drawn layout (wiring
 capacitance included), and every other block from its schematic with junction areas and
 estimated wire loads; the sign-off report labels such mixed runs "on the schematic". The
-`tdlow` and `tdhigh` rows were run again on commit 5c97848, after their hits were moved closer
-together, and gave the same figures to the digits shown; `.ci/run` on a clean clone of commit
-828e28f gave every figure of the table again. The limits are the specification's.
+`tdlow` and `tdhigh` rows come from `.ci/run` on a clean clone of commit 828e28f, after their
+hits were moved closer together (each drop moved by about 1 ps); every other figure came out the
+same there. The limits are the specification's.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Hits counted, 4 fC and 40 fC, low range (`hit`) | 2 | 2 | 2 | 2 |
 | TimeDIFF at 4 fC / 40 fC, ns (`hit`) | | 6.84 / 0.82 | 6.87 / 0.87 | 6.67 / 0.78 |
 | Hits under mismatch, 10 samples at tt (`hit`) | 2 | 2 in every sample | | |
-| Least TimeDIFF drop, low range, ns (`tdlow`) | at least 0.001 | 0.258 | 0.282 | 0.242 |
-| Least TimeDIFF drop, high range, ns (`tdhigh`) | at least 0.001 | 0.173 | 0.180 | 0.158 |
+| Least TimeDIFF drop, low range, ns (`tdlow`) | at least 0.001 | 0.258 | 0.283 | 0.242 |
+| Least TimeDIFF drop, high range, ns (`tdhigh`) | at least 0.001 | 0.173 | 0.181 | 0.158 |
 | ENC, low range, fC (`enc`, .noise estimate) | at most 0.5 (stretch 0.3) | 0.282 | 0.263 | 0.322 |
 | Ready after 100 fC, ns (`ready`) | at most 200 (stretch 120) | 178.1 | 178.1 | 178.1 |
 | Baseline 200 ns after 100 fC, mV (`ready`) | at most 2 | 0.007 | 1.21 | 0.002 |
