@@ -7,6 +7,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# synthesisable logic, top last
+RTL := $(shell cat rtl/files.f)
 
 .PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings headroom clean
 
@@ -19,12 +21,12 @@ build/setup.stamp: .ci/install requirements.txt
 	.ci/install
 	mkdir -p build && touch $@
 
-# sequencer for d_cosim
+# channel logic for d_cosim
 rtl: build/sequencer.vvp
 
-build/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+build/sequencer.vvp: rtl/files.f $(RTL) rtl/sequencer_cosim.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ rtl/sequencer.sv rtl/sequencer_cosim.sv
+	iverilog -g2012 -o $@ $(RTL) rtl/sequencer_cosim.sv
 
 # gm/ID tables and the device sizes drawn from them
 gmid: build/gmid/nmos_tt.csv

@@ -1,4 +1,4 @@
-"""Sequencer logic bench: builds and runs tb/sequencer_tb.sv in Icarus and prints its figures."""
+"""Channel logic bench: builds and runs tb/sequencer_tb.sv in Icarus and prints its figures."""
 
 import os
 import re
@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["tb/sequencer_tb.sv", "rtl/sequencer.sv", "rtl/sequencer_cosim.sv"]
+TESTBENCH = "tb/sequencer_tb.sv"
+WRAPPER = "rtl/sequencer_cosim.sv"
 TIMEOUT_S = 300
 
 SUMMARY = re.compile(r"summary: checks = (\d+), failures = (\d+), unknowns = (\d+)")
@@ -16,6 +17,20 @@ SUMMARY = re.compile(r"summary: checks = (\d+), failures = (\d+), unknowns = (\d
 
 class BenchError(RuntimeError):
     """The bench could not be built or run, or its output could not be read."""
+
+
+def rtl_sources():
+    """Synthesisable RTL files listed in rtl/files.f, relative to the repository."""
+    names = [line.strip() for line in (ROOT / "rtl" / "files.f").read_text().splitlines()]
+    names = [name for name in names if name]
+    if not names:
+        raise BenchError("rtl/files.f lists no files")
+    return names
+
+
+def sources():
+    """Testbench, RTL and cosimulation wrapper, in compile order."""
+    return [TESTBENCH] + rtl_sources() + [WRAPPER]
 
 
 def parse(text):
@@ -51,7 +66,7 @@ def run(folder):
         image.unlink()
 
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)]
-                           + [str(ROOT / source) for source in SOURCES],
+                           + [str(ROOT / source) for source in sources()],
                            capture_output=True, text=True, timeout=TIMEOUT_S)
     (folder / "build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0 or not image.exists():

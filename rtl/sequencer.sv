@@ -1,36 +1,38 @@
 // The sequencer turns the two latched comparator outputs into the TimeDIFF pulse and then
 // runs the channel's reset phases, compensate to arm, before it raises ready again.
 // timediff is the raw q1 & ~q2, enabled while ready is high, so its width is not quantised by
-// the clock, and a timeout ends it by dropping ready. The same reset runs once with clr held after
-// rst_n is released, and again after REFRESH idle cycles to refresh the stored levels.
+// the clock, and a timeout ends it by dropping ready. The reset runs with clr held once after reset_n
+// is released and after every restart (a new configuration), and without it after REFRESH idle
+// cycles to refresh the stored levels.
 
 `timescale 1ns/1ps
 
 module sequencer #(
     parameter int SYNC_STAGES = 2,
-    parameter int TIMEOUT = 16,
-    parameter int REFRESH = 3200,
-    parameter int COMPENSATE_CYCLES = 2,
-    parameter int NULL_CYCLES = 1,
-    parameter int FEEDBACK_CYCLES = 4,
-    parameter int SETTLE_CYCLES = 10,
-    parameter int OPEN_CYCLES = 1,
-    parameter int RELEASE_CYCLES = 11,
-    parameter int ARM_CYCLES = 1
+    parameter int REFRESH = 3200
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic q1,
-    input  logic q2,
-    output logic timediff,
-    output logic ready,
-    output logic valid,
-    output logic cc,
-    output logic nul,
-    output logic fb,
-    output logic shr,
-    output logic clamp,
-    output logic clr
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic       restart,
+    input  logic       q1,
+    input  logic       q2,
+    input  logic [4:0] timeout,
+    input  logic [3:0] compensate_cycles,
+    input  logic [3:0] null_cycles,
+    input  logic [3:0] feedback_cycles,
+    input  logic [3:0] settle_cycles,
+    input  logic [3:0] open_cycles,
+    input  logic [3:0] release_cycles,
+    input  logic [3:0] arm_cycles,
+    output logic       timediff,
+    output logic       ready,
+    output logic       valid,
+    output logic       cc,
+    output logic       nul,
+    output logic       fb,
+    output logic       shr,
+    output logic       clamp,
+    output logic       clr
 );
 
     typedef enum logic [3:0] {
@@ -48,25 +50,18 @@ module sequencer #(
 
     localparam int COUNT_WIDTH = $clog2(REFRESH + 1);
 
-    // While rst_n is low the switches stand as in null, with fb open. The CSA inputs are then
+    // While reset_n is low the switches stand as in null, with fb open. The CSA inputs are then
     // held at vcm_rst and the OTA is kept out of unity feedback, where it can lock with its
     // outputs at vdd while the supply ramps.
     localparam logic [5:0] RESET_POSITION = 6'b110111;
 
     phase_t phase, next_phase;
     logic [COUNT_WIDTH-1:0] count;
-    logic [SYNC_STAGES-1:0] reset_pipe, q1_pipe, q2_pipe;
-    logic reset_n, q1_sync, q2_sync;
+    logic [SYNC_STAGES-1:0] q1_pipe, q2_pipe;
+    logic q1_sync, q2_sync;
     logic first, clean;
     logic [5:0] switches, next_switches;
     logic phase_done;
-
-    // Reset release synchroniser
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) reset_pipe <= '0;
-        else        reset_pipe <= {reset_pipe[SYNC_STAGES-2:0], 1'b1};
-
-    assign reset_n = reset_pipe[SYNC_STAGES-1];
 
     // Comparator synchronisers
     always_ff @(posedge clk or negedge reset_n)
@@ -81,17 +76,22 @@ module sequencer #(
     assign q1_sync = q1_pipe[SYNC_STAGES-1];
     assign q2_sync = q2_pipe[SYNC_STAGES-1];
 
+    // Last count of each phase, a length of 0 taken as 1
+    function automatic logic [COUNT_WIDTH-1:0] last_count(logic [4:0] cycles);
+        return cycles == 5'd0 ? '0 : COUNT_WIDTH'(cycles - 5'd1);
+    endfunction
+
     // Phase lengths
     always_comb
         case (phase)
-            COMPENSATE:  phase_done = count == COUNT_WIDTH'(COMPENSATE_CYCLES - 1);
-            NULL_INPUTS: phase_done = count == COUNT_WIDTH'(NULL_CYCLES - 1);
-            FEEDBACK:    phase_done = count == COUNT_WIDTH'(FEEDBACK_CYCLES - 1);
-            SETTLE:      phase_done = count == COUNT_WIDTH'(SETTLE_CYCLES - 1);
-            OPEN:        phase_done = count == COUNT_WIDTH'(OPEN_CYCLES - 1);
-            RELEASE:     phase_done = count == COUNT_WIDTH'(RELEASE_CYCLES - 1);
-            ARM:         phase_done = count == COUNT_WIDTH'(ARM_CYCLES - 1);
-            MEASURE:     phase_done = count == COUNT_WIDTH'(TIMEOUT - 1);
+            COMPENSATE:  phase_done = count == last_count({1'b0, compensate_cycles});
+            NULL_INPUTS: phase_done = count == last_count({1'b0, null_cycles});
+            FEEDBACK:    phase_done = count == last_count({1'b0, feedback_cycles});
+            SETTLE:      phase_done = count == last_count({1'b0, settle_cycles});
+            OPEN:        phase_done = count == last_count({1'b0, open_cycles});
+            RELEASE:     phase_done = count == last_count({1'b0, release_cycles});
+            ARM:         phase_done = count == last_count({1'b0, arm_cycles});
+            MEASURE:     phase_done = count == last_count(timeout);
             ARMED:       phase_done = count == COUNT_WIDTH'(REFRESH - 1);
             default:     phase_done = 1'b1;
         endcase
@@ -116,6 +116,8 @@ module sequencer #(
             ARM:         if (phase_done) next_phase = ARMED;
             default:     next_phase = COMPENSATE;
         endcase
+        if (restart)
+            next_phase = COMPENSATE;
     end
 
     // Switch table, {cc, nul, fb, shr, clamp, clr}
@@ -143,24 +145,26 @@ module sequencer #(
             clean    <= 1'b0;
         end else begin
             phase <= next_phase;
-            count <= next_phase == phase ? count + 1'b1 : '0;
+            count <= next_phase == phase && !restart ? count + 1'b1 : '0;
 
-            if (phase == ARM && next_phase == ARMED)
+            if (restart)
+                first <= 1'b1;
+            else if (phase == ARM && next_phase == ARMED)
                 first <= 1'b0;
 
-            // clr stays high through the first reset after power-on
-            switches <= next_switches | {5'b0, first && next_phase != ARMED};
+            // clr stays high through the first reset after power-on and through a restarted one
+            switches <= next_switches | {5'b0, (first || restart) && next_phase != ARMED};
 
             ready <= next_phase == ARMED || next_phase == MEASURE;
 
             // valid rises when synchronised q2 ends a measurement in time and drops at the
             // next arm. A q1 first seen within SYNC_STAGES cycles of ready rising was latched
             // before ready, so its pulse was cut and it never counts. A timeout or a hit cut
-            // by a refresh never sets it.
+            // by a refresh or a restart never sets it.
             if (phase == ARMED && next_phase == MEASURE)
                 clean <= count >= COUNT_WIDTH'(SYNC_STAGES);
 
-            if (phase == MEASURE && next_phase == COMPENSATE)
+            if (phase == MEASURE && next_phase == COMPENSATE && !restart)
                 valid <= q2_sync && clean;
             else if (next_phase == ARM)
                 valid <= 1'b0;

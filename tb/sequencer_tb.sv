@@ -1,4 +1,4 @@
-// Self-checking testbench of the sequencer against a behavioural model of the phase table
+// Self-checking testbench of the channel logic against a behavioural model of the phase table
 
 `timescale 1ns/1ps
 
@@ -6,27 +6,42 @@ module sequencer_tb;
 
     localparam real PERIOD = 5.0;
     localparam int SYNC_STAGES = 2;
-    localparam int TIMEOUT = 16;
     localparam int REFRESH = 3200;
     localparam int PHASES = 7;
+    localparam int RELEASE_PHASE = 5;
     localparam int ARM_PHASE = 6;
+    localparam int WORD_BITS = 50;
     localparam real TOLERANCE = 0.002;
     localparam int PRINT_LIMIT = 100;
-    localparam int SETTLE_CYCLES = 10;
-    localparam int RELEASE_CYCLES = 11;
-    localparam int RESET_CYCLES = 2 + 1 + 4 + SETTLE_CYCLES + 1 + RELEASE_CYCLES + 1;
+
+    // Settings after reset, as a configuration word
+    // {code1, code2, rng, timeout, compensate, null, feedback, settle, open, release, arm}
+    localparam logic [WORD_BITS-1:0] RESET_WORD =
+        {8'd134, 8'd176, 1'b0, 5'd16, 4'd2, 4'd1, 4'd4, 4'd10, 4'd1, 4'd11, 4'd1};
+
+    // Settings the model expects in the active register
+    logic [WORD_BITS-1:0] model_word = RESET_WORD;
 
     // Phase table, compensate to arm, switches as {cc, nul, fb, shr, clamp, clr}
+    // A count of 0 lasts one cycle.
     function automatic int phase_cycles(int phase);
-        case (phase)
-            0: return 2;
-            1: return 1;
-            2: return 4;
-            3: return SETTLE_CYCLES;
-            4: return 1;
-            5: return RELEASE_CYCLES;
-            default: return 1;
-        endcase
+        int cycles;
+        cycles = model_word[27 - 4 * phase -: 4];
+        return cycles == 0 ? 1 : cycles;
+    endfunction
+
+    function automatic int timeout_cycles();
+        int cycles;
+        cycles = model_word[32:28];
+        return cycles == 0 ? 1 : cycles;
+    endfunction
+
+    function automatic int reset_cycles();
+        int total;
+        total = 0;
+        for (int phase = 0; phase < PHASES; phase++)
+            total += phase_cycles(phase);
+        return total;
     endfunction
 
     function automatic logic [5:0] phase_switches(int phase);
@@ -56,19 +71,25 @@ module sequencer_tb;
     // Device and its cosimulation wrapper
     logic clk = 1'b0;
     logic rst_n, q1, q2;
-    wire timediff, ready, valid, cc, nul, fb, shr, clamp, clr;
+    logic sclk = 1'b0;
+    logic sdata = 1'b0;
+    logic load = 1'b0;
+    wire timediff, ready, valid, cc, nul, fb, shr, clamp, clr, rng;
+    wire [7:0] code1, code2;
     wire [5:0] switches = {cc, nul, fb, shr, clamp, clr};
-    wire [8:0] cosim_out;
+    wire [16:0] pins = {code1, code2, rng};
+    wire [25:0] cosim_out;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    sequencer dut (
-        .clk(clk), .rst_n(rst_n), .q1(q1), .q2(q2),
+    channel_logic dut (
+        .clk(clk), .rst_n(rst_n), .sclk(sclk), .sdata(sdata), .load(load), .q1(q1), .q2(q2),
         .timediff(timediff), .ready(ready), .valid(valid),
-        .cc(cc), .nul(nul), .fb(fb), .shr(shr), .clamp(clamp), .clr(clr)
+        .cc(cc), .nul(nul), .fb(fb), .shr(shr), .clamp(clamp), .clr(clr),
+        .code1(code1), .code2(code2), .rng(rng)
     );
 
-    sequencer_cosim cosim (.in({clk, rst_n, ~q1, ~q2}), .out(cosim_out));
+    sequencer_cosim cosim (.in({clk, rst_n, ~q1, ~q2, sclk, sdata, load}), .out(cosim_out));
 
     // Bookkeeping
     int checks = 0;
@@ -130,12 +151,27 @@ module sequencer_tb;
         end
     endtask
 
+    // Host side of the serial interface, 4 ns sclk, MSB first
+    logic [WORD_BITS-1:0] host_word;
+
+    task automatic shift_word(logic [WORD_BITS-1:0] word);
+        for (int index = WORD_BITS - 1; index >= 0; index--) begin
+            sdata = word[index];
+            #1.0 sclk = 1'b1;
+            #2.0 sclk = 1'b0;
+            #1.0;
+        end
+        host_word = word;
+    endtask
+
     // Behavioural model of the phase table
     logic [5:0] model_switches;
     logic model_ready, model_valid;
-    logic [SYNC_STAGES-1:0] model_q1, model_q2;
+    logic [SYNC_STAGES-1:0] model_q1, model_q2, model_load;
+    logic model_load_last;
     logic seen1, seen2;
     bit model_clean;
+    event model_restart, model_parked;
 
     task automatic model_hold_reset();
         model_switches = 6'b110111;
@@ -143,14 +179,28 @@ module sequencer_tb;
         model_valid = 1'b0;
         model_q1 = '0;
         model_q2 = '0;
+        model_load = '0;
+        model_load_last = 1'b0;
+        model_word = RESET_WORD;
     endtask
 
+    // A restart takes the host's word and hands over to the model's controller. This run then
+    // parks, because whatever it would do next at this edge belongs to the run it was cut from.
     task automatic model_step();
+        bit restart;
         @(posedge clk);
         seen1 = model_q1[SYNC_STAGES-1];
         seen2 = model_q2[SYNC_STAGES-1];
+        restart = model_load[SYNC_STAGES-1] && !model_load_last;
         model_q1 = {model_q1[SYNC_STAGES-2:0], q1};
         model_q2 = {model_q2[SYNC_STAGES-2:0], q2};
+        model_load_last = model_load[SYNC_STAGES-1];
+        model_load = {model_load[SYNC_STAGES-2:0], load};
+        if (restart) begin
+            model_word = host_word;
+            -> model_restart;
+            @(model_parked);
+        end
     endtask
 
     // Called at the edge that enters compensate, returns at the edge that enters armed
@@ -169,14 +219,17 @@ module sequencer_tb;
         model_ready = 1'b1;
     endtask
 
-    task automatic model_run();
+    // Called at rst_n release, or at the edge of a restart
+    task automatic model_run(bit power_on);
         int idle, elapsed;
         bit hit, done;
 
         // reset release synchroniser, then the power-on state
-        @(posedge clk);
-        @(posedge clk);
-        model_step();
+        if (power_on) begin
+            @(posedge clk);
+            @(posedge clk);
+            model_step();
+        end
         model_reset_sequence(1'b1);
 
         forever begin
@@ -204,7 +257,7 @@ module sequencer_tb;
                 if (seen2) begin
                     model_valid = model_clean;
                     done = 1'b1;
-                end else if (elapsed == TIMEOUT - 1)
+                end else if (elapsed == timeout_cycles() - 1)
                     done = 1'b1;
                 else
                     elapsed++;
@@ -216,6 +269,7 @@ module sequencer_tb;
 
     bit started = 1'b0;
     bit released = 1'b0;
+    bit power_on;
 
     initial begin
         model_hold_reset();
@@ -225,11 +279,16 @@ module sequencer_tb;
             model_hold_reset();
             wait (rst_n === 1'b1);
             released = 1'b1;
-            fork
-                model_run();
-                @(negedge rst_n);
-            join_any
-            disable fork;
+            power_on = 1'b1;
+            while (rst_n === 1'b1) begin
+                fork
+                    model_run(power_on);
+                    @(negedge rst_n);
+                    @(model_restart);
+                join_any
+                disable fork;
+                power_on = 1'b0;
+            end
         end
     end
 
@@ -242,13 +301,17 @@ module sequencer_tb;
             check(valid === model_valid, $sformatf("valid %b, model %b", valid, model_valid));
             check(timediff === (q1 && !q2 && model_ready),
                   $sformatf("timediff %b with q1 %b q2 %b", timediff, q1, q2));
-            check(cosim_out === {timediff, ready, valid, switches},
-                  $sformatf("cosim wrapper %b, core %b", cosim_out, {timediff, ready, valid, switches}));
+            check(pins === model_word[49:33],
+                  $sformatf("code1 %0d code2 %0d rng %b, model %0d %0d %b", code1, code2, rng,
+                            model_word[49:42], model_word[41:34], model_word[33]));
+            check(cosim_out === {timediff, ready, valid, switches, pins},
+                  $sformatf("cosim wrapper %b, core %b", cosim_out,
+                            {timediff, ready, valid, switches, pins}));
         end
 
     // Reset test: no unknown output once rst_n has been released
     // The reduction stands in for $isunknown, which Icarus 13 gets wrong on a concatenation.
-    wire [17:0] observed = {timediff, ready, valid, switches, cosim_out};
+    wire [51:0] observed = {timediff, ready, valid, switches, pins, cosim_out};
 
     always @(observed, clk)
         if (released && (^observed) === 1'bx) begin
@@ -282,8 +345,10 @@ module sequencer_tb;
             end
         end
 
-    task automatic check_runs(string name, bit hold_clr, bit after_power_on);
-        int base;
+    // A load held across the release of rst_n lengthens the power-on compensate by the
+    // load's synchroniser, given as extra cycles.
+    task automatic check_runs(string name, bit hold_clr, bit after_power_on, int extra);
+        int base, cycles;
         logic [5:0] expected;
         base = after_power_on ? 1 : 0;
         check(runs == PHASES + base, $sformatf("%s: %0d phases, expected %0d", name, runs,
@@ -298,9 +363,10 @@ module sequencer_tb;
             check(run_value[base+phase] === expected,
                   $sformatf("%s: %s switches %b, expected %b", name, phase_name(phase),
                             run_value[base+phase], expected));
-            check(run_length[base+phase] == phase_cycles(phase),
+            cycles = phase_cycles(phase) + (phase == 0 ? extra : 0);
+            check(run_length[base+phase] == cycles,
                   $sformatf("%s: %s lasted %0d cycles, expected %0d", name, phase_name(phase),
-                            run_length[base+phase], phase_cycles(phase)));
+                            run_length[base+phase], cycles));
         end
     endtask
 
@@ -344,10 +410,10 @@ module sequencer_tb;
         if (released)
             t_arm = $realtime;
 
-    // clr must stay high from rst_n release to the first ready
+    // clr must stay high from rst_n release or a restart to the next ready
     bit powering = 1'b0;
 
-    always @(posedge rst_n)
+    always @(posedge rst_n, model_restart)
         powering = 1'b1;
 
     always @(posedge ready)
@@ -406,21 +472,26 @@ module sequencer_tb;
     endtask
 
     // Tests
-    real moment, expected, offset;
-    int whole_count, cut_count, quiet_count;
+    real moment, expected, offset, t_load;
+    int whole_count, cut_count, quiet_count, same_count;
+    logic [WORD_BITS-1:0] word;
+    bit expected_valid;
 
     initial begin
         rst_n = 1'bx;
         #1.0 rst_n = 1'b0;
 
         // power-on
-        #3.3 check(switches === 6'b110111 && ready === 1'b0 && valid === 1'b0,
+        #3.3 check(switches === 6'b110111 && ready === 1'b0 && valid === 1'b0
+                   && pins === RESET_WORD[49:33],
                    "outputs not in the reset position while rst_n is low");
         #17.0 rst_n = 1'b1;
         t_rst_release = $realtime;
         wait_ready();
-        check_runs("power-on", 1'b1, 1'b1);
-        expected = next_edge(t_rst_release) + (SYNC_STAGES + RESET_CYCLES) * PERIOD - t_rst_release;
+        check_runs("power-on", 1'b1, 1'b1, 0);
+        check(code1 === 8'd134 && code2 === 8'd176 && rng === 1'b0,
+              $sformatf("power-on: code1 %0d, code2 %0d, rng %b", code1, code2, rng));
+        expected = next_edge(t_rst_release) + (SYNC_STAGES + reset_cycles()) * PERIOD - t_rst_release;
         check(near(t_ready_rise - t_rst_release, expected),
               $sformatf("power-on: ready after %0.3f ns, expected %0.3f ns",
                         t_ready_rise - t_rst_release, expected));
@@ -438,8 +509,8 @@ module sequencer_tb;
         judge("hit 30 ns");
         wait_ready();
         check(near(t_valid_fall, t_arm), "hit 30 ns: valid did not drop at arm");
-        check_runs("hit 30 ns", 1'b0, 1'b0);
-        expected = next_edge(t_q2) + (SYNC_STAGES + RESET_CYCLES) * PERIOD - t_q2;
+        check_runs("hit 30 ns", 1'b0, 1'b0, 0);
+        expected = next_edge(t_q2) + (SYNC_STAGES + reset_cycles()) * PERIOD - t_q2;
         check(near(t_ready_rise - t_q2, expected),
               $sformatf("hit 30 ns: ready %0.3f ns after q2, expected %0.3f ns",
                         t_ready_rise - t_q2, expected));
@@ -452,13 +523,13 @@ module sequencer_tb;
         moment = $realtime;
         hit_at(moment, -1.0);
         finish_window();
-        expected = next_edge(moment) + (SYNC_STAGES + TIMEOUT) * PERIOD - moment;
+        expected = next_edge(moment) + (SYNC_STAGES + timeout_cycles()) * PERIOD - moment;
         check(pulses == 1 && near(pulse_width, expected),
               $sformatf("timeout: %0d pulses, width %0.3f ns, expected %0.3f ns", pulses,
                         pulse_width, expected));
         check(!valid_seen, "timeout: valid high");
         wait_ready();
-        check_runs("timeout", 1'b0, 1'b0);
+        check_runs("timeout", 1'b0, 1'b0, 0);
         $display("info: timeout pulse %0.3f ns", pulse_width);
 
         // both comparators within one cycle
@@ -492,8 +563,8 @@ module sequencer_tb;
         finish_window();
         check(pulses == 0 && !valid_seen, "lone q2: pulse or valid");
         wait_ready();
-        check_runs("lone q2", 1'b0, 1'b0);
-        expected = next_edge(moment) + (SYNC_STAGES + RESET_CYCLES) * PERIOD - moment;
+        check_runs("lone q2", 1'b0, 1'b0, 0);
+        expected = next_edge(moment) + (SYNC_STAGES + reset_cycles()) * PERIOD - moment;
         check(near(t_ready_rise - moment, expected),
               $sformatf("lone q2: ready %0.3f ns after q2, expected %0.3f ns",
                         t_ready_rise - moment, expected));
@@ -507,7 +578,7 @@ module sequencer_tb;
                         t_ready_fall - moment, REFRESH * PERIOD));
         check(pulses == 0 && !valid_seen, "refresh: pulse or valid");
         wait_ready();
-        check_runs("refresh", 1'b0, 1'b0);
+        check_runs("refresh", 1'b0, 1'b0, 0);
 
         // q1 latched in the arm cycle, before ready
         open_window();
@@ -515,7 +586,7 @@ module sequencer_tb;
         hit_at(moment + 25.3, -1.0);
         finish_window();
         open_window();
-        moment = t_release + RELEASE_CYCLES * PERIOD + 2.3;
+        moment = t_release + phase_cycles(RELEASE_PHASE) * PERIOD + 2.3;
         hit_at(moment, moment + 30.0);
         finish_window();
         check(latched1 && pulses == 1 && near(pulse_width, t_q2 - (t_arm + PERIOD)),
@@ -530,7 +601,8 @@ module sequencer_tb;
         for (int step = 0; step < 26; step++) begin
             offset = -12.3 + step;
             open_window();
-            moment = t_release + (phase_cycles(5) + phase_cycles(ARM_PHASE)) * PERIOD + offset;
+            moment = t_release + (phase_cycles(RELEASE_PHASE) + phase_cycles(ARM_PHASE)) * PERIOD
+                     + offset;
             hit_at(moment, moment + 30.0);
             finish_window();
             judge($sformatf("ready sweep %0.1f ns", offset));
@@ -617,8 +689,8 @@ module sequencer_tb;
         #12.3 rst_n = 1'b1;
         t_rst_release = $realtime;
         wait_ready();
-        check_runs("reset in measure", 1'b1, 1'b1);
-        expected = next_edge(t_rst_release) + (SYNC_STAGES + RESET_CYCLES) * PERIOD - t_rst_release;
+        check_runs("reset in measure", 1'b1, 1'b1, 0);
+        expected = next_edge(t_rst_release) + (SYNC_STAGES + reset_cycles()) * PERIOD - t_rst_release;
         check(near(t_ready_rise - t_rst_release, expected),
               $sformatf("reset in measure: ready after %0.3f ns, expected %0.3f ns",
                         t_ready_rise - t_rst_release, expected));
@@ -632,6 +704,168 @@ module sequencer_tb;
         check(pulses == 1 && near(pulse_width, 30.0) && valid_seen,
               "hit after reset: pulse cut or valid low");
         wait_ready();
+
+        // every setting changed, shifted in and loaded while armed
+        word = {8'd97, 8'd201, 1'b1, 5'd9, 4'd3, 4'd2, 4'd5, 4'd7, 4'd2, 4'd6, 4'd3};
+        wait_until(t_ready_rise + 21.4);
+        shift_word(word);
+        check(pins === RESET_WORD[49:33] && ready === 1'b1, "shift: outputs changed before load");
+        #7.7 load = 1'b1;
+        t_load = $realtime;
+        @(negedge ready);
+        wait_ready();
+        load = 1'b0;
+        check(near(t_ready_fall, next_edge(t_load) + SYNC_STAGES * PERIOD),
+              $sformatf("load: ready fell %0.3f ns after load", t_ready_fall - t_load));
+        check_runs("load", 1'b1, 1'b0, 0);
+        expected = next_edge(t_load) + (SYNC_STAGES + reset_cycles()) * PERIOD - t_load;
+        check(near(t_ready_rise - t_load, expected),
+              $sformatf("load: ready %0.3f ns after load, expected %0.3f ns", t_ready_rise - t_load,
+                        expected));
+        check(code1 === 8'd97 && code2 === 8'd201 && rng === 1'b1,
+              $sformatf("load: code1 %0d, code2 %0d, rng %b", code1, code2, rng));
+
+        // good hit with the loaded phase counts
+        wait_until(t_ready_rise + 44.1);
+        open_window();
+        moment = $realtime;
+        hit_at(moment, moment + 30.0);
+        finish_window();
+        check(pulses == 1 && near(pulse_width, 30.0) && valid_seen,
+              "hit after load: pulse cut or valid low");
+        wait_ready();
+        check_runs("hit after load", 1'b0, 1'b0, 0);
+        expected = next_edge(t_q2) + (SYNC_STAGES + reset_cycles()) * PERIOD - t_q2;
+        check(near(t_ready_rise - t_q2, expected),
+              $sformatf("hit after load: ready %0.3f ns after q2, expected %0.3f ns",
+                        t_ready_rise - t_q2, expected));
+
+        // loaded timeout
+        wait_until(t_ready_rise + 36.2);
+        open_window();
+        moment = $realtime;
+        hit_at(moment, -1.0);
+        finish_window();
+        expected = next_edge(moment) + (SYNC_STAGES + 9) * PERIOD - moment;
+        check(pulses == 1 && near(pulse_width, expected) && !valid_seen,
+              $sformatf("timeout after load: %0d pulses, width %0.3f ns, expected %0.3f ns",
+                        pulses, pulse_width, expected));
+        wait_ready();
+        check_runs("timeout after load", 1'b0, 1'b0, 0);
+
+        // load swept across q2 of a 30 ns hit
+        // A restart seen no later than q2 cuts the measurement, so valid must stay low.
+        whole_count = 0;
+        same_count = 0;
+        cut_count = 0;
+        for (int step = 0; step < 36; step++) begin
+            offset = -24.3 + step;
+            wait_ready();
+            wait_until(t_ready_rise + 30.6);
+            open_window();
+            moment = $realtime;
+            t_load = moment + 30.0 + offset;
+            fork
+                hit_at(moment, moment + 30.0);
+                begin
+                    wait_until(t_load);
+                    load = 1'b1;
+                end
+            join
+            finish_window();
+            wait_ready();
+            load = 1'b0;
+            expected_valid = latched2 && next_edge(t_q2) < next_edge(t_load);
+            check(latched1 && valid_seen == expected_valid,
+                  $sformatf("load sweep %0.1f ns: valid %b, q2 %b", offset, valid_seen, latched2));
+            if (!latched2)
+                check(pulses == 1 && pulse_width < 30.0 - TOLERANCE,
+                      $sformatf("load sweep %0.1f ns: pulse not cut", offset));
+            if (expected_valid)
+                whole_count++;
+            else if (latched2)
+                same_count++;
+            else
+                cut_count++;
+        end
+        check(whole_count > 0 && same_count > 0 && cut_count > 0,
+              $sformatf("load sweep: %0d valid, %0d with q2 and no valid, %0d cut", whole_count,
+                        same_count, cut_count));
+        $display("info: load sweep %0d valid, %0d with q2 and no valid, %0d cut", whole_count,
+                 same_count, cut_count);
+
+        // counts and timeout of 0 last one cycle
+        word = {8'd255, 8'd0, 1'b1, 5'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0};
+        wait_ready();
+        wait_until(t_ready_rise + 13.2);
+        shift_word(word);
+        #2.9 load = 1'b1;
+        t_load = $realtime;
+        @(negedge ready);
+        wait_ready();
+        load = 1'b0;
+        check_runs("zero counts", 1'b1, 1'b0, 0);
+        expected = next_edge(t_load) + (SYNC_STAGES + PHASES) * PERIOD - t_load;
+        check(near(t_ready_rise - t_load, expected),
+              $sformatf("zero counts: ready %0.3f ns after load, expected %0.3f ns",
+                        t_ready_rise - t_load, expected));
+        check(code1 === 8'd255 && code2 === 8'd0 && rng === 1'b1,
+              $sformatf("zero counts: code1 %0d, code2 %0d, rng %b", code1, code2, rng));
+
+        wait_until(t_ready_rise + 27.4);
+        open_window();
+        moment = $realtime;
+        hit_at(moment, -1.0);
+        finish_window();
+        expected = next_edge(moment) + (SYNC_STAGES + 1) * PERIOD - moment;
+        check(pulses == 1 && near(pulse_width, expected) && !valid_seen,
+              $sformatf("zero timeout: %0d pulses, width %0.3f ns, expected %0.3f ns", pulses,
+                        pulse_width, expected));
+        wait_ready();
+        check_runs("zero timeout", 1'b0, 1'b0, 0);
+
+        wait_until(t_ready_rise + 31.1);
+        open_window();
+        moment = $realtime;
+        hit_at(moment, moment + 1.0);
+        finish_window();
+        check(pulses == 1 && near(pulse_width, 1.0) && valid_seen,
+              $sformatf("zero counts, hit 1 ns: %0d pulses, width %0.3f ns, valid %b", pulses,
+                        pulse_width, valid_seen));
+        judge("zero counts, hit 1 ns");
+        wait_ready();
+
+        // settings shifted in during reset, load held across the release of rst_n
+        wait_until(t_ready_rise + 17.3);
+        rst_n = 1'b0;
+        word = {8'd12, 8'd250, 1'b0, 5'd20, 4'd1, 4'd3, 4'd2, 4'd12, 4'd3, 4'd9, 4'd2};
+        #10.0 shift_word(word);
+        load = 1'b1;
+        #23.3 check(switches === 6'b110111 && ready === 1'b0 && valid === 1'b0
+                    && pins === RESET_WORD[49:33],
+                    "load in reset: outputs not in the reset position");
+        rst_n = 1'b1;
+        t_rst_release = $realtime;
+        wait_ready();
+        load = 1'b0;
+        check_runs("load across reset", 1'b1, 1'b1, SYNC_STAGES);
+        expected = next_edge(t_rst_release) + (2 * SYNC_STAGES + reset_cycles()) * PERIOD
+                   - t_rst_release;
+        check(near(t_ready_rise - t_rst_release, expected),
+              $sformatf("load across reset: ready after %0.3f ns, expected %0.3f ns",
+                        t_ready_rise - t_rst_release, expected));
+        check(code1 === 8'd12 && code2 === 8'd250 && rng === 1'b0,
+              $sformatf("load across reset: code1 %0d, code2 %0d, rng %b", code1, code2, rng));
+
+        wait_until(t_ready_rise + 24.8);
+        open_window();
+        moment = $realtime;
+        hit_at(moment, moment + 30.0);
+        finish_window();
+        check(pulses == 1 && near(pulse_width, 30.0) && valid_seen,
+              "hit after load across reset: pulse cut or valid low");
+        wait_ready();
+        check_runs("hit after load across reset", 1'b0, 1'b0, 0);
         repeat (4) @(negedge clk);
 
         $display("summary: checks = %0d, failures = %0d, unknowns = %0d", checks, failures,

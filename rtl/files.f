@@ -1,0 +1,3 @@
+rtl/channel_config.sv
+rtl/sequencer.sv
+rtl/channel_logic.sv
