@@ -1,9 +1,9 @@
 // The sequencer turns the two latched comparator outputs into the TimeDIFF pulse and then
 // runs the channel's reset phases, compensate to arm, before it raises ready again.
 // timediff is the raw q1 & ~q2, enabled while ready is high, so its width is not quantised by
-// the clock, and a timeout ends it by dropping ready. The reset runs with clr held once after reset_n
-// is released and after every restart (a new configuration), and without it after REFRESH idle
-// cycles to refresh the stored levels.
+// the clock, and a timeout ends it by dropping ready. The reset, with its phase lengths and timeout
+// from the configuration register, runs with clr held after reset_n is released and after every
+// restart (a new configuration), and again after REFRESH idle cycles to refresh the stored levels.
 
 `timescale 1ns/1ps
 
@@ -82,6 +82,8 @@ module sequencer #(
     endfunction
 
     // Phase lengths
+    // The counts change only at a restart, which clears count, so the compare cannot step past
+    // the end of a phase.
     always_comb
         case (phase)
             COMPENSATE:  phase_done = count == last_count({1'b0, compensate_cycles});

@@ -269,7 +269,7 @@ module sequencer_tb;
 
     bit started = 1'b0;
     bit released = 1'b0;
-    bit power_on;
+    bit first_run;
 
     initial begin
         model_hold_reset();
@@ -279,15 +279,15 @@ module sequencer_tb;
             model_hold_reset();
             wait (rst_n === 1'b1);
             released = 1'b1;
-            power_on = 1'b1;
+            first_run = 1'b1;
             while (rst_n === 1'b1) begin
                 fork
-                    model_run(power_on);
+                    model_run(first_run);
                     @(negedge rst_n);
                     @(model_restart);
                 join_any
                 disable fork;
-                power_on = 1'b0;
+                first_run = 1'b0;
             end
         end
     end
@@ -411,16 +411,16 @@ module sequencer_tb;
             t_arm = $realtime;
 
     // clr must stay high from rst_n release or a restart to the next ready
-    bit powering = 1'b0;
+    bit holding_clr = 1'b0;
 
     always @(posedge rst_n, model_restart)
-        powering = 1'b1;
+        holding_clr = 1'b1;
 
     always @(posedge ready)
-        powering = 1'b0;
+        holding_clr = 1'b0;
 
     always @(negedge clk)
-        if (powering && rst_n === 1'b1 && ready !== 1'b1)
+        if (holding_clr && rst_n === 1'b1 && ready !== 1'b1)
             check(clr === 1'b1, "clr low before the first ready");
 
     // Scenario steps
@@ -491,7 +491,8 @@ module sequencer_tb;
         check_runs("power-on", 1'b1, 1'b1, 0);
         check(code1 === 8'd134 && code2 === 8'd176 && rng === 1'b0,
               $sformatf("power-on: code1 %0d, code2 %0d, rng %b", code1, code2, rng));
-        expected = next_edge(t_rst_release) + (SYNC_STAGES + reset_cycles()) * PERIOD - t_rst_release;
+        expected = next_edge(t_rst_release) + (SYNC_STAGES + reset_cycles()) * PERIOD
+                   - t_rst_release;
         check(near(t_ready_rise - t_rst_release, expected),
               $sformatf("power-on: ready after %0.3f ns, expected %0.3f ns",
                         t_ready_rise - t_rst_release, expected));
@@ -690,7 +691,8 @@ module sequencer_tb;
         t_rst_release = $realtime;
         wait_ready();
         check_runs("reset in measure", 1'b1, 1'b1, 0);
-        expected = next_edge(t_rst_release) + (SYNC_STAGES + reset_cycles()) * PERIOD - t_rst_release;
+        expected = next_edge(t_rst_release) + (SYNC_STAGES + reset_cycles()) * PERIOD
+                   - t_rst_release;
         check(near(t_ready_rise - t_rst_release, expected),
               $sformatf("reset in measure: ready after %0.3f ns, expected %0.3f ns",
                         t_ready_rise - t_rst_release, expected));

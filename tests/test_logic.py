@@ -45,3 +45,18 @@ def test_two_summaries_raise():
 def test_no_checks_raises():
     with pytest.raises(logic.BenchError):
         logic.parse("summary: checks = 0, failures = 0, unknowns = 0\n")
+
+
+def test_sources_in_compile_order():
+    names = logic.sources()
+    assert names[0] == "tb/sequencer_tb.sv" and names[-1] == "rtl/sequencer_cosim.sv"
+    assert "rtl/channel_logic.sv" in names
+    assert all((logic.ROOT / name).is_file() for name in names)
+
+
+def test_empty_file_list_raises(tmp_path, monkeypatch):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "files.f").write_text("\n")
+    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    with pytest.raises(logic.BenchError):
+        logic.rtl_sources()
