@@ -8,7 +8,7 @@ export PYTHON_EXE
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings headroom clean
+.PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings headroom flow clean
 
 all: rtl gmid
 
@@ -64,6 +64,10 @@ crossings: setup rtl layout
 # device headroom of the OTA on its schematic at the sign-off corners
 headroom: setup
 	$(SIGNOFF) sim benches/design.toml headroom --schematic --corner tt,ss_cold,ff_hot
+
+# channel logic through the stock OpenROAD flow, then its slack at the slow and fast corners
+flow:
+	$(PYTHON) -m aquaslope.flow
 
 clean:
 	rm -rf build

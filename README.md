@@ -123,7 +123,10 @@ The second runs the tests and every configuration in `signoff/` whole, which is 
 prints the OTA's device headroom on its schematic at the sign-off corners. `make sizing` prints
 each block's device sizes from the gm/ID tables, which `make gmid` builds from ngspice sweeps of
 the kit's devices. `make layout` draws the OTA core into `build/gds/ota.gds`, and `make
-layout-picture` renews its picture in `doc/`.
+layout-picture` renews its picture in `doc/`. `make flow` takes the channel logic through the
+kit's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`) into `build/flow` in about two
+minutes, and prints its routing violations and its worst setup and hold slack over the slow and
+fast corners.
 
 ## Layout of the repository
 
@@ -133,7 +136,8 @@ layout-picture` renews its picture in `doc/`.
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `tb/` | the sequencer's self-checking Icarus testbench |
 | `benches/` | ngspice decks, one a bench, the shared channel and sequencer fragments, the threshold codes, and the bench lists of the sign-off and crossing configurations |
-| `aquaslope/` | gm/ID tables, sizing, measurement code run after the benches, logic bench runner |
+| `aquaslope/` | gm/ID tables, sizing, measurement code run after the benches, logic bench and flow runners |
+| `flow/` | the OpenROAD flow's configuration, timing constraints and timing script for the channel logic |
 | `layout/` | the OTA core's gdstk layout script and its picture script |
 | `signoff/` | the sign-off configurations of the channel and of the drawn OTA, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, their inputs, and the planted faults |
