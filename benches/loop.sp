@@ -93,6 +93,9 @@ let tv = {$amp_low_v}.tv
 let t = (tv * ti - 1) / (tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_amp_low.txt tdb tph
 meas ac fc_amp_low when tdb=0 fall=1
 meas ac ph_amp_low find tph at=fc_amp_low
 meas ac a0_db find {$amp_low_v}.a0 at=10k
@@ -220,6 +223,7 @@ let tv = {$reset_v}.tv
 let t = (tv * ti - 1) / (tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
+wrdata loop_reset.txt tdb tph
 meas ac fc_reset when tdb=0 fall=1
 meas ac ph_reset find tph at=fc_reset
 let pm_reset_deg = 180 + ph_reset
