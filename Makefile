@@ -5,12 +5,14 @@ SIGNOFF ?= signoff
 # Python with the klayout module, for the kit's PCells and the layout picture
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
+# numpy takes one thread, as every simulation does, so the tests never crowd the benches
+export OPENBLAS_NUM_THREADS := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # synthesisable logic, top last
 RTL := $(shell cat rtl/files.f)
 
-.PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings headroom flow clean
+.PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings headroom flow plots clean
 
 all: rtl gmid
 
@@ -66,6 +68,11 @@ crossings: setup rtl layout
 # device headroom of the OTA on its schematic at the sign-off corners
 headroom: setup
 	$(SIGNOFF) sim benches/design.toml headroom --schematic --corner tt,ss_cold,ff_hot
+
+# datasheet plots from a whole sign-off run
+RUN ?= build/signoff/aquaslope
+plots: layout
+	$(PYTHON) doc/plots.py $(RUN) --out doc/plots
 
 # channel logic through the stock OpenROAD flow, then its slack at the slow and fast corners
 flow:

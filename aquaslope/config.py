@@ -100,6 +100,38 @@ def stimulus(word):
     return "\n".join(lines) + "\n"
 
 
+def include(word, edge=0.1):
+    """Text of a SPICE include that drives sclk, sdata and load from PWL sources through the
+    logic's input bridge, for the channel benches."""
+    fields = decode(word)
+    lines = [f"* Serial load of the configuration word {word:#x}, made by python3 -m aquaslope.config include",
+             "* " + " ".join(f"{name}={value}" for name, value in fields.items())]
+    rows = events(word)
+    for column, pin in enumerate(PINS, 1):
+        points = [(0.0, rows[0][column])]
+        for time, *states in rows[1:]:
+            if states[column - 1] != points[-1][1]:
+                points += [(time, points[-1][1]), (time + edge, states[column - 1])]
+        text = " ".join(f"{time:g}n {'{vdd}' if state else 0}" for time, state in points)
+        lines.append(f"vserial_{pin} serial_{pin} 0 pwl({text})")
+    lines.append("aserial [serial_sclk serial_sdata serial_load] [seq_d_sclk seq_d_sdata seq_d_load] seq_adc")
+    return "\n".join(_wrap(line) for line in lines) + "\n"
+
+
+def _wrap(line, width=100):
+    """Break a long netlist line into continuation lines."""
+    if line.startswith("*") or len(line) <= width:
+        return line
+    words, out, current = line.split(" "), [], ""
+    for word in words:
+        if current and len(current) + 1 + len(word) > width:
+            out.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    return "\n".join(out + [current])
+
+
 def read_stimulus(text):
     """Parse a d_source file of three outputs into (time in ns, sclk, sdata, load) rows."""
     rows = []
@@ -140,6 +172,11 @@ def main(argv=None):
     for field in FIELDS:
         writer.add_argument(f"--{field.name}", type=integer,
                             help=f"{field.width} bits, {field.reset} after reset")
+    bench = commands.add_parser("include", help="write a SPICE include that loads a word")
+    bench.add_argument("out", type=Path)
+    for field in FIELDS:
+        bench.add_argument(f"--{field.name}", type=integer,
+                           help=f"{field.width} bits, {field.reset} after reset")
     args = parser.parse_args(argv)
 
     fields = {name: getattr(args, name) for name in NAMES if getattr(args, name) is not None}
@@ -149,7 +186,7 @@ def main(argv=None):
         print(f"config: {error}", file=sys.stderr)
         return 2
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(stimulus(word))
+    args.out.write_text(stimulus(word) if args.command == "stimulus" else include(word))
     print(f"word {word:#x} written to {args.out}", file=sys.stderr)
     return 0
 

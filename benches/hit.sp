@@ -3,8 +3,9 @@ aquaslope hit: 4 fC then 40 fC in the low range, each measured by TimeDIFF
 * The supply ramps up from zero, so every run starts from the power-up path. The bias settles
 * within 100 ns of the ramp, and rst_n is released 100 ns after that.
 vdd vdd 0 pwl(0 0 200n {vdd})
-.param range_level=0 t_rst_release=300n
+.param t_rst_release=300n
 .include $ROOT/benches/channel.inc
+.include $ROOT/benches/serial_idle.inc
 
 * hits of 1 ns rise and 4 ns fall, after ready
 .param t_hit1=500n q_hit1=4f t_hit2=800n q_hit2=40f

@@ -3,8 +3,9 @@ aquaslope ready: recovery after a 100 fC hit in the high range
 * The supply ramps up from zero, so every run starts from the power-up path. The bias settles
 * within 100 ns of the ramp, and rst_n is released 100 ns after that.
 vdd vdd 0 pwl(0 0 200n {vdd})
-.param range_level={vdd} t_rst_release=300n
+.param t_rst_release=300n
 .include $ROOT/benches/channel.inc
+.include $ROOT/benches/serial_high.inc
 
 .param t_hit=500n q_hit=100f
 idet 0 det pwl(0 0 {t_hit} 0 {t_hit + 1n} {0.4 * q_hit / 1n} {t_hit + 5n} 0)

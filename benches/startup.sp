@@ -1,8 +1,9 @@
 aquaslope startup: supply ramped from zero in 1 us, then a 4 fC hit
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-.param range_level=0 t_rst_release=1.1u
+.param t_rst_release=1.1u
 .include $ROOT/benches/channel.inc
+.include $ROOT/benches/serial_idle.inc
 
 .param t_hit=1.3u q_hit=4f
 idet 0 det pwl(0 0 {t_hit} 0 {t_hit + 1n} {0.4 * q_hit / 1n} {t_hit + 5n} 0)

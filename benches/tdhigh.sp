@@ -3,8 +3,9 @@ aquaslope tdhigh: TimeDIFF of six charges from 10 to 100 fC, high range
 * The supply ramps up from zero, so every run starts from the power-up path. The bias settles
 * within 100 ns of the ramp, and rst_n is released 100 ns after that.
 vdd vdd 0 pwl(0 0 200n {vdd})
-.param range_level={vdd} t_rst_release=300n
+.param t_rst_release=300n
 .include $ROOT/benches/channel.inc
+.include $ROOT/benches/serial_high.inc
 
 * six log-spaced charges, each after the channel is ready again: 162 ns after q2, which
 * comes up to 40 ns after the smallest charge at ss_cold, so the gaps shrink with the charge

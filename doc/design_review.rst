@@ -11,7 +11,9 @@ Cases R1 to R9 are from the first plan, C1 to C3 from a second reading of it, an
 from the review of the first cut and the revised plan. Cases D1 to D7 are from the review of
 the second revision (folded OTA, switched reset compensation, bias, threshold rule) as first
 written down, before any of it was simulated, and E1 to E9 from the review of that revision as
-it now stands in the channel architecture note. Figures in the table are schematic, from
+it now stands in the channel architecture note. F1 to F6 are from the review of the
+configuration register and its serial interface (Configuration register and serial interface),
+which worked cycle-level cases in Icarus. Figures in the table are schematic, from
 `signoff sim` runs of the named bench on the commit that adds them, unless a row says otherwise.
 
 .. list-table::
@@ -245,3 +247,38 @@ it now stands in the channel architecture note. Figures in the table are schemat
      - minor
      - A 30-sample ``hit`` run is recorded outside CI.
      - The recorded run.
+   * - F1
+     - A ``load`` raised during reset and dropped 10 ns after ``rst_n`` rises is never seen,
+       and one held only 20 ns is taken after the next word's first bit.
+     - major
+     - The note now asks for ``load`` to stay high until 30 ns after ``rst_n`` rises. The
+       benches hold it to the end of the run.
+     - The logic bench's load-across-reset case, and every high-range channel bench.
+   * - F2
+     - A word with code2 at or below code1 lets q2 trip first, and ``valid`` then flags a hit
+       without a TimeDIFF pulse.
+     - major
+     - The register refuses such a word, with no restart.
+     - The logic bench's refused-word case (a copy without the refusal failed it 25 times).
+   * - F3
+     - A ``load`` held high from power-up with nothing shifted hands random settings to the
+       channel.
+     - minor
+     - The note says ``load`` must be tied low when unused. No pull-down is drawn, because the
+       logic is not laid out with the channel yet.
+     - None.
+   * - F4
+     - After a load, an earlier hit's ``valid`` stands beside the new ``rng`` and codes.
+     - minor
+     - The note says a hit belongs to the settings in force before the load.
+     - None.
+   * - F5
+     - The flow constrained ``sclk`` at 50 MHz while the benches shift at 250 MHz.
+     - minor
+     - ``sclk`` is constrained at 250 MHz and the note gives that as its highest rate.
+     - ``flow``.
+   * - F6
+     - Icarus 13's ``$isunknown`` reports a concatenation of known values as unknown.
+     - minor
+     - The reset test uses a reduction XOR instead.
+     - ``logic`` (``unknowns``).

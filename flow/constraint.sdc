@@ -2,7 +2,7 @@
 
 # Clocks
 create_clock -name clk -period 5.0 [get_ports clk]
-create_clock -name sclk -period 20.0 [get_ports sclk]
+create_clock -name sclk -period 4.0 [get_ports sclk]
 
 # The configuration crosses from sclk only while the host holds sclk idle, and the
 # synchronised load guards the copy, so the two clocks are not timed against each other.
@@ -12,8 +12,8 @@ set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks sclk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# Serial interface
-set_input_delay -clock sclk -max 8.0 [get_ports sdata]
+# Serial interface at up to 250 MHz, sdata set 1 ns before each rising sclk
+set_input_delay -clock sclk -max 3.0 [get_ports sdata]
 set_input_delay -clock sclk -min 1.0 [get_ports sdata]
 
 # Registered outputs to the switch buffers

@@ -1,7 +1,8 @@
 // The channel's settings are shifted in on sclk, MSB first, and taken over as one word when load
 // rises. The host keeps sclk idle while load is high, so the shadow word stands still whenever the
 // clk domain samples it and only load needs a synchroniser. On the rising edge of the synchronised
-// load the active register takes the word and restart sends the sequencer back to compensate.
+// load the active register takes the word and restart sends the sequencer back to compensate. A
+// word whose THR2 code is not above its THR1 code is refused.
 
 `timescale 1ns/1ps
 
@@ -46,7 +47,7 @@ module channel_config #(
 
     logic [WIDTH-1:0] shadow, active;
     logic [SYNC_STAGES-1:0] load_pipe;
-    logic load_last;
+    logic load_last, ordered;
 
     // Shadow shift register
     // It has no reset, so that a host can shift a word in while rst_n is low.
@@ -66,7 +67,10 @@ module channel_config #(
             load_last <= load_pipe[SYNC_STAGES-1];
         end
 
-    assign restart = load_pipe[SYNC_STAGES-1] && !load_last;
+    // With THR2 at or below THR1, q2 trips first and valid would flag a hit without a TimeDIFF
+    // pulse, so such a word is never taken.
+    assign ordered = shadow[41:34] > shadow[49:42];
+    assign restart = load_pipe[SYNC_STAGES-1] && !load_last && ordered;
 
     // Active register
     always_ff @(posedge clk or negedge reset_n)

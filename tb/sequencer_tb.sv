@@ -191,7 +191,8 @@ module sequencer_tb;
         @(posedge clk);
         seen1 = model_q1[SYNC_STAGES-1];
         seen2 = model_q2[SYNC_STAGES-1];
-        restart = model_load[SYNC_STAGES-1] && !model_load_last;
+        restart = model_load[SYNC_STAGES-1] && !model_load_last
+                  && host_word[41:34] > host_word[49:42];
         model_q1 = {model_q1[SYNC_STAGES-2:0], q1};
         model_q2 = {model_q2[SYNC_STAGES-2:0], q2};
         model_load_last = model_load[SYNC_STAGES-1];
@@ -797,7 +798,7 @@ module sequencer_tb;
                  same_count, cut_count);
 
         // counts and timeout of 0 last one cycle
-        word = {8'd255, 8'd0, 1'b1, 5'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0};
+        word = {8'd0, 8'd255, 1'b1, 5'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0};
         wait_ready();
         wait_until(t_ready_rise + 13.2);
         shift_word(word);
@@ -811,7 +812,7 @@ module sequencer_tb;
         check(near(t_ready_rise - t_load, expected),
               $sformatf("zero counts: ready %0.3f ns after load, expected %0.3f ns",
                         t_ready_rise - t_load, expected));
-        check(code1 === 8'd255 && code2 === 8'd0 && rng === 1'b1,
+        check(code1 === 8'd0 && code2 === 8'd255 && rng === 1'b1,
               $sformatf("zero counts: code1 %0d, code2 %0d, rng %b", code1, code2, rng));
 
         wait_until(t_ready_rise + 27.4);
@@ -836,6 +837,16 @@ module sequencer_tb;
                         pulse_width, valid_seen));
         judge("zero counts, hit 1 ns");
         wait_ready();
+
+        // a word with THR2 not above THR1 is refused
+        wait_until(t_ready_rise + 31.6);
+        shift_word({8'd150, 8'd150, 1'b1, 5'd9, 4'd3, 4'd2, 4'd5, 4'd7, 4'd2, 4'd6, 4'd3});
+        #3.1 load = 1'b1;
+        repeat (8) @(negedge clk);
+        check(ready === 1'b1 && code1 === 8'd0 && code2 === 8'd255 && rng === 1'b1,
+              $sformatf("unordered codes: ready %b, code1 %0d, code2 %0d", ready, code1, code2));
+        load = 1'b0;
+        repeat (2) @(negedge clk);
 
         // settings shifted in during reset, load held across the release of rst_n
         wait_until(t_ready_rise + 17.3);

@@ -174,3 +174,17 @@ def test_stimulus_loads_in_rtl(tmp_path):
     reset = {field.name: field.reset for field in config.FIELDS}
     assert found["before release"] == {**reset, "restarts": 0}
     assert found["after release"] == {**CHANGED, "restarts": 1}
+
+
+def test_committed_serial_include_matches_its_generator():
+    from pathlib import Path
+    word = config.encode(rng=1)
+    assert Path("benches/serial_high.inc").read_text() == config.include(word)
+
+
+def test_serial_include_clocks_every_bit():
+    text = config.include(config.encode(rng=1))
+    sclk = next(line for line in text.replace("\n+", "").splitlines() if line.startswith("vserial_sclk"))
+    assert sclk.count("{vdd}") == 2 * config.WIDTH
+    load = next(line for line in text.splitlines() if line.startswith("vserial_load"))
+    assert f"{config.LOAD_RISE:g}n 0" in load
