@@ -1,6 +1,5 @@
 """Channel model: CSA, shaper and comparators from block runs at one corner, and the calibration fit."""
 
-import cmath
 import json
 import math
 import os
@@ -34,6 +33,7 @@ TIME_SPAN = 120e-9
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+# An operating point from ngspice's transient fallback gives no figure, so it fails the run too.
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                          r"no such vector|unable to open|transient op", re.I | re.M)
 
@@ -79,7 +79,7 @@ def run_deck(name, folder, header, netlist, params=None):
         link.symlink_to(image)
         body = body.replace(str(image), "./sequencer.vvp")
 
-    lines = [title, f".include {header}", f".include {netlist}",
+    lines = [title, f".include {os.path.relpath(header, folder)}", f".include {os.path.relpath(netlist, folder)}",
              f".include {STDCELLS}" if "sg13g2_buf" in body else ""]
     lines += [f".param {key}={value!r}" for key, value in (params or {}).items()]
     deck = folder / f"{name}.sp"

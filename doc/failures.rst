@@ -514,3 +514,47 @@ digits in both sweeps, so the fallback found the same solution, but such a run g
 At tt, where CI judges the row, none of the 30 samples falls back. Not fixed yet: a sweep that
 steps the code bits in a transient, where no point needs an operating point of its own, is the
 next thing to try.
+
+Model short of the transistors by 6%
+------------------------------------
+
+The first model took the CSA's closed loop from a two-pole fit of the OTA's gain and the ideal
+feedback factor C_f / (C_f + C_det + C_in). At tt it gave 1.694 ns at 20 fC in the high range
+against 1.807 ns on transistors (6.3%), with calibration errors of 3.7% (low) and 6.0% (high).
+Two causes were found. The fitted loop peaked by 20% near 25 MHz where the CSA itself does not,
+because the OTA's input capacitance doubles there and its second stage is not a plain pole. And
+the transistor hit was the first after power-up, whose comparator 1 had stored THR1 about 1 mV
+high (next entry). With the shaper waveform of that run played into the comparator bench, both
+comparators tripped within 10 ps of each other's delay, so the comparators were not the cause.
+
+Fix: the closed-loop rise is fitted to the CSA's own response per detector current (two
+coefficients up to 100 MHz), the finite-gain charge gain stays the equation of A0, C_in and C_f,
+and the transistor hit is the second one, after an ordinary reset. The model then gave 1.969 ns
+against 1.964 ns (0.26%). A weighted fit refined for the worst recovered charge brought the
+calibration errors below 1.1% at every corner (Channel model and calibration, Calibration).
+
+THR1 stored high after power-up
+-------------------------------
+
+In the first 20 fC hit after power-up, comparator 1 tripped 0.19 ns later than the same
+comparator fed the same shaper waveform in the comparator bench. The DAC tap THR1 stood 1.1 mV
+above its operating point at the clamp release. While the clamps are closed, each comparator's
+coupling capacitor connects the shaper output to its tap, and the shaper's common mode moves
+through the reset, so charge is pumped into the taps. THR1 at code 134 comes from the middle of
+a fine string (about 8 kOhm) and needs about 100 ns to recover, while THR2 at code 176 sits on a
+coarse tap. After the power-up reset the tap is still recovering when the clamps open, and the
+first hit's TimeDIFF at 20 fC (high range) is 1.807 ns against 1.964 ns for later hits.
+
+Not fixed in the circuit. The first hit after power-up or after a load should not be used for
+calibration, and the datasheet says so. A lower-impedance tap (a buffer, or a decoupling
+capacitor sized against the pumped charge) would remove it.
+
+Model block runs too slow or without an operating point
+--------------------------------------------------------
+
+The first comparator deck held the whole DAC and ramped at a 20 ps step over 536 ns, which took
+224 CPU seconds. The DAC now has its own operating-point deck, and the comparators see its taps
+through 10 kOhm and 3.5 kOhm sources, at a 50 ps step over 290 ns (7 s). The first CSA deck ran
+the feedback-capacitance probe (a second copy of the network) in the same sweeps. At ff_hot every
+operating point then fell back to ngspice's transient solution, which the model refuses. The
+probe has its own deck now, and no model deck falls back at any of the three corners.
