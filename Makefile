@@ -46,7 +46,7 @@ build/gds/ota.gds: layout/ota.py
 	$(PYTHON) layout/ota.py
 
 layout-picture: build/gds/ota.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py build/gds/ota.gds doc/ota_layout.png
+	$(PYTHON_EXE) layout/picture.py build/gds/ota.gds doc/plots/ota_layout.png
 
 # main job: two hits through the whole channel at tt
 hit: setup rtl layout

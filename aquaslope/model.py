@@ -300,7 +300,8 @@ class Edge:
 
 
 def edge(response, time, charge, comparators):
-    """Trip times and slopes of both comparators for one charge, or None if one never trips."""
+    """Trip times and slopes of both comparators for one charge, or None if one never trips or
+    they trip out of order, which gives no timediff pulse."""
     wave = charge * response
     slope = np.gradient(wave, time)
     trips = []
@@ -312,6 +313,8 @@ def edge(response, time, charge, comparators):
         if rate <= 0:
             return None
         trips.append((crossing + comparator.delay(rate), rate))
+    if trips[1][0] <= trips[0][0]:
+        return None
     return Edge(trips[0][0], trips[1][0], trips[0][1], trips[1][1])
 
 
@@ -543,17 +546,20 @@ def block_parameters(folder, header, netlist, vdd):
 
 
 def transistor_timediff(folder, header, netlist, vdd):
-    """TimeDIFF of the 20 fC high-range hit that follows the second ready, on transistors."""
+    """TimeDIFF of the 20 fC high-range hit that follows the second ready, on transistors, or
+    None when ready does not rise exactly twice or that hit does not trip q1 and then q2."""
     run_deck("model_channel", folder, header, netlist)
     table = read_table(folder / "channel.txt", ("time", "v(q1)", "v(q2)", "v(ready)", "v(timediff)"))
     time = table["time"]
     ready = measure.crossings(time, table["v(ready)"], vdd / 2)
     if len(ready) != 2:
-        raise ModelError(f"ready rose {len(ready)} times, expected 2 (power-up and the first hit's reset)")
+        print(f"model_channel: ready rose {len(ready)} times, expected 2 (power-up and the first hit's reset)",
+              file=sys.stderr)
+        return None
     rise1 = measure.first_crossing(time, table["v(q1)"], vdd / 2, start=ready[1])
     rise2 = measure.first_crossing(time, table["v(q2)"], vdd / 2, start=ready[1])
     if rise1 is None or rise2 is None or rise2 <= rise1:
-        raise ModelError("the 20 fC hit after the second ready did not trip q1 and then q2")
+        return None
     return rise2 - rise1
 
 
@@ -619,26 +625,32 @@ def run(folder, header, netlist, corner, vdd):
                          f"counted as unrecovered (100%)")
         if np.any(np.diff(timediffs[np.isfinite(timediffs)]) >= 0):
             notes.append(f"{name} range: the model's TimeDIFF does not fall strictly with charge")
-        form, coefficients, errors, recovered = calibrate(charges, timediffs)
-        fitted = curve(form, charges, coefficients)
         measured = np.isfinite(timediffs)
-        for other in FORMS:
-            try:
-                found = fit(other, charges[measured], timediffs[measured])
-                worst = recovered_error(other, found, charges, timediffs)[0].max()
-                figures[f"cal_error_{name}_{other}_pct"] = 100 * float(worst)
-            except ModelError as error:
-                notes.append(f"{name} range: no {other} fit ({error})")
-        figures[f"cal_error_{name}_pct"] = 100 * float(errors.max())
-        figures[f"td_{name}_min_ns"] = float(np.nanmin(timediffs)) * 1e9
-        figures[f"td_{name}_max_ns"] = float(np.nanmax(timediffs)) * 1e9
-        summary[name] = {"form": FORMS[form][0], "coefficients": dict(zip(FORMS[form][1], coefficients)),
-                         "worst_error_pct": 100 * float(errors.max())}
-        notes.append(f"{name} range: {FORMS[form][0]}, " + ", ".join(
-            f"{key} = {value:.5g}" for key, value in zip(FORMS[form][1], coefficients)) + " (SI units)")
-        for charge, timediff, fit_value, back, error in zip(charges, timediffs, fitted, recovered, errors):
-            rows.append(f"{name},{charge * 1e15:.6g},{timediff * 1e9:.6g},{fit_value * 1e9:.6g},"
-                        f"{back * 1e15:.6g},{100 * error:.6g}")
+        if np.count_nonzero(measured) < 5:
+            figures[f"cal_error_{name}_pct"] = 100.0
+            notes.append(f"{name} range: only {np.count_nonzero(measured)} charges gave a TimeDIFF, "
+                         f"so no curve is fitted and the range counts as unrecovered (100%)")
+            rows += [f"{name},{charge * 1e15:.6g},nan,nan,nan,100" for charge in charges]
+        else:
+            form, coefficients, errors, recovered = calibrate(charges, timediffs)
+            fitted = curve(form, charges, coefficients)
+            for other in FORMS:
+                try:
+                    found = fit(other, charges[measured], timediffs[measured])
+                    worst = recovered_error(other, found, charges, timediffs)[0].max()
+                    figures[f"cal_error_{name}_{other}_pct"] = 100 * float(worst)
+                except ModelError as error:
+                    notes.append(f"{name} range: no {other} fit ({error})")
+            figures[f"cal_error_{name}_pct"] = 100 * float(errors.max())
+            figures[f"td_{name}_min_ns"] = float(np.nanmin(timediffs)) * 1e9
+            figures[f"td_{name}_max_ns"] = float(np.nanmax(timediffs)) * 1e9
+            summary[name] = {"form": FORMS[form][0], "coefficients": dict(zip(FORMS[form][1], coefficients)),
+                             "worst_error_pct": 100 * float(errors.max())}
+            notes.append(f"{name} range: {FORMS[form][0]}, " + ", ".join(
+                f"{key} = {value:.5g}" for key, value in zip(FORMS[form][1], coefficients)) + " (SI units)")
+            for charge, timediff, fit_value, back, error in zip(charges, timediffs, fitted, recovered, errors):
+                rows.append(f"{name},{charge * 1e15:.6g},{timediff * 1e9:.6g},{fit_value * 1e9:.6g},"
+                            f"{back * 1e15:.6g},{100 * error:.6g}")
 
         noise = blocks[name]["noise"]
         for end, charge in (("min", low), ("max", high)):
@@ -650,13 +662,18 @@ def run(folder, header, netlist, corner, vdd):
         figures[f"noise_{name}_uv"] = 1e6 * math.sqrt(autocorrelation(noise["frequency"], noise["onoise_spectrum"], 0))
 
     found = edge(blocks[AGREEMENT_RANGE]["response"], time, AGREEMENT_CHARGE, comparators)
-    if found is None:
-        raise ModelError("the model gives no TimeDIFF at 20 fC in the high range")
-    figures["td_model_ns"] = found.timediff * 1e9
+    if found is not None:
+        figures["td_model_ns"] = found.timediff * 1e9
     if corner == AGREEMENT_CORNER:
         transistors = transistor_timediff(folder, header, netlist, vdd)
-        figures["td_transistor_ns"] = transistors * 1e9
-        figures["td_error_pct"] = 100 * abs(found.timediff - transistors) / transistors
+        if transistors is not None:
+            figures["td_transistor_ns"] = transistors * 1e9
+        if found is None or transistors is None:
+            figures["td_error_pct"] = 100.0
+            notes.append("td_error_pct is 100%: " + ("the model" if found is None else "the transistor run")
+                         + " gave no TimeDIFF for the 20 fC high-range hit")
+        else:
+            figures["td_error_pct"] = 100 * abs(found.timediff - transistors) / transistors
     else:
         notes.append(f"td_error_pct is measured at {AGREEMENT_CORNER} only, where model_agreement is held; "
                      f"the transistor run is skipped at {corner}")

@@ -558,3 +558,15 @@ through 10 kOhm and 3.5 kOhm sources, at a 50 ps step over 290 ns (7 s). The fir
 the feedback-capacitance probe (a second copy of the network) in the same sweeps. At ff_hot every
 operating point then fell back to ngspice's transient solution, which the model refuses. The
 probe has its own deck now, and no model deck falls back at any of the three corners.
+
+Planted model fault not counted as caught
+-----------------------------------------
+
+The first planted circuit fault for the model swapped the polarity of the high-range switches
+in the CSA network. At tt and ss_cold it moved ``cal_error_low_pct`` to 100%, but at ff_hot the
+faulty CSA deck found its operating point only through ngspice's transient fallback, which the
+model refuses, so the bench stopped and sign-off counted an error, not a caught fault (CI run on
+commit 8d25cea). The planted fault is now a one-net slip in the second tap selector's decoder,
+which leaves every deck's operating point alone and moves the DAC taps. The model also gives a
+figure, never a stop, when no charge gives a TimeDIFF: 100% recovered-charge error, or a
+``td_error_pct`` of 100% when the transistor run has no valid hit.

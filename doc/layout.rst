@@ -5,7 +5,7 @@ The OTA core (cell ``ota``) is drawn by one gdstk script, ``layout/ota.py``, whi
 layout`` runs to write ``build/gds/ota.gds``. The MOS devices are drawn by the script itself as
 rows of fingers. The rppd resistors and cap_cmim capacitors are the kit's KLayout PCells, each
 made in its own KLayout Python process, and the cc inverter is the kit's ``sg13g2_inv_1``. The
-block is 204.6 by 234.2 um. ``make layout-picture`` draws its picture (``doc/ota_layout.png``).
+block is 204.6 by 234.2 um. ``make layout-picture`` draws its picture (``doc/plots/ota_layout.png``).
 
 Floorplan
 ---------

@@ -30,7 +30,8 @@ Each comparator trips when the shaper output passes its level V_i and a delay ha
 where s_i is the slope of v at V_i. The k / sqrt(s) term is what an integrating preamplifier
 gives on a ramp: its output grows as s t^2, so the time to a fixed latch level falls as the
 root of the slope. A step overdrive V_od gives a delay of t0 + k^2 / (2 V_od) in the same
-model. TimeDIFF is t_trip,2 - t_trip,1, and a charge whose edge never passes V_2 gives none.
+model. TimeDIFF is t_trip,2 - t_trip,1. A charge whose edge never passes V_2 gives none, and
+neither does one where comparator 2 trips first, since ``timediff`` is ``q1 & ~q2``.
 
 Block runs
 ----------
@@ -84,7 +85,9 @@ charges whose final values just reach the two levels. Each fit starts by least s
 ln TD, every point weighted by 1 / |d ln TD / d ln Q| so that its residual reads as a charge
 error, and ends with a Nelder-Mead search for the smallest worst recovered-charge error. The
 form with the smallest worst error is kept, and ``cal_error_<range>_pct`` is that error. A
-charge that gives no TimeDIFF counts as 100%. Every form's worst error is printed as well
+charge that gives no TimeDIFF counts as 100%, and a range where fewer than five charges give one
+gets no curve and 100%. In the same way ``td_error_pct`` is 100% when the model or the
+transistor run gives no TimeDIFF for the 20 fC hit. Every form's worst error is printed as well
 (``cal_error_<range>_<form>_pct``).
 
 In the runs made with ``signoff sim signoff/aquaslope.toml model`` at each corner on commit

@@ -1,4 +1,4 @@
-"""Writes a PNG picture of a layout (by default build/gds/ota.gds to doc/ota_layout.png) through KLayout's LayoutView."""
+"""Writes a PNG picture of a layout (by default build/gds/ota.gds to doc/plots/ota_layout.png) through KLayout's LayoutView."""
 
 import os
 import sys
@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 source = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds"
-target = sys.argv[2] if len(sys.argv) > 2 else "doc/ota_layout.png"
+target = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/ota_layout.png"
 properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 view = lay.LayoutView()

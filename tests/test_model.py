@@ -6,31 +6,27 @@ import pytest
 from aquaslope import model
 from aquaslope.model import Comparator, Csa, ModelError, Shaper
 
-CASES = "tests/cases"
-
-
 # Curve forms, fit and inversion
+
+KNOWN_CURVES = [
+    ("inverse", (8e-24,)),
+    ("inverse_offset", (9e-24, 1.5e-15, 0.3e-9)),
+    ("logarithm", (2.5e-9, -1.6e-15, 3.5e-15, 0.5e-9)),
+]
+
 
 def charges(low=4e-15, high=40e-15, count=61):
     return np.geomspace(low, high, count)
 
 
-@pytest.mark.parametrize("form, coefficients", [
-    ("inverse", (8e-24,)),
-    ("inverse_offset", (9e-24, 1.5e-15, 0.3e-9)),
-    ("logarithm", (2.5e-9, -1.6e-15, 3.5e-15, 0.5e-9)),
-])
+@pytest.mark.parametrize("form, coefficients", KNOWN_CURVES)
 def test_inversion_round_trip(form, coefficients):
     charge = charges()
     timediff = model.curve(form, charge, coefficients)
     assert np.allclose(model.invert(form, timediff, coefficients), charge, rtol=1e-9)
 
 
-@pytest.mark.parametrize("form, coefficients", [
-    ("inverse", (8e-24,)),
-    ("inverse_offset", (9e-24, 1.5e-15, 0.3e-9)),
-    ("logarithm", (2.5e-9, -1.6e-15, 3.5e-15, 0.5e-9)),
-])
+@pytest.mark.parametrize("form, coefficients", KNOWN_CURVES)
 def test_fit_recovers_a_known_curve(form, coefficients):
     charge = charges()
     timediff = model.curve(form, charge, coefficients)
@@ -262,6 +258,14 @@ def test_edge_of_a_known_ramp():
     assert found.time2 == pytest.approx(16e-9, abs=2e-12)
     assert found.slope1 == pytest.approx(2e6, rel=1e-3)
     assert model.edge(response, time, 0.5e-15, (Comparator(0.030, 0, 0), Comparator(0.040, 0, 0))) is None
+
+
+def test_edge_without_a_pulse_when_thr2_trips_first():
+    time = np.arange(0, 50e-9, 1e-12)
+    response = np.clip(time * 1e15 * 1e6, 0, None)
+    assert model.edge(response, time, 2e-15, (Comparator(0.030, 0, 0), Comparator(0.010, 0, 0))) is None
+    # equal trip times give no pulse either
+    assert model.edge(response, time, 2e-15, (Comparator(0.020, 0, 0), Comparator(0.020, 0, 0))) is None
 
 
 def test_autocorrelation_of_white_noise():

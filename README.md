@@ -86,7 +86,7 @@ the figures are in Channel architecture, second revision (Thresholds).
 
 ### Drawn preamplifier OTA
 
-![OTA core layout](doc/ota_layout.png)
+![OTA core layout](doc/plots/ota_layout.png)
 
 The OTA core is drawn by `layout/ota.py` (204.6 by 234.2 um) and signed off on its own by
 `signoff run signoff/ota.toml`, which ends in SIGNOFF PASS: the kit's KLayout DRC deck finds no
@@ -126,19 +126,20 @@ the kit's devices. `make layout` draws the OTA core into `build/gds/ota.gds`, an
 layout-picture` renews its picture in `doc/`. `make flow` takes the channel logic through the
 kit's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`) into `build/flow` in about two
 minutes, and prints its routing violations and its worst setup and hold slack over the slow and
-fast corners.
+fast corners. `make plots RUN=folder` remakes the datasheet's plots in `doc/plots` from a whole
+sign-off run's folder (by default `build/signoff/aquaslope`).
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a block: `ota`, `ota_shaper`, `csa`, `shaper`, `comparator`, `dac`, `bias`, `channel` |
-| `rtl/` | the sequencer and its d_cosim wrapper |
-| `tb/` | the sequencer's self-checking Icarus testbench |
-| `benches/` | ngspice decks, one a bench, the shared channel and sequencer fragments, the threshold codes, and the bench lists of the sign-off and crossing configurations |
-| `aquaslope/` | gm/ID tables, sizing, measurement code run after the benches, logic bench and flow runners |
+| `rtl/` | the channel logic: configuration register, sequencer, their top and its d_cosim wrapper; `files.f` lists them |
+| `tb/` | the channel logic's self-checking Icarus testbench |
+| `benches/` | ngspice decks, one a bench, the model's block decks, the shared channel, sequencer and serial-load fragments, and the bench lists of the sign-off and crossing configurations |
+| `aquaslope/` | gm/ID tables, sizing, measurement code run after the benches, the channel model and its calibration, the configuration word encoder, logic bench and flow runners |
 | `flow/` | the OpenROAD flow's configuration, timing constraints and timing script for the channel logic |
 | `layout/` | the OTA core's gdstk layout script and its picture script |
 | `signoff/` | the sign-off configurations of the channel and of the drawn OTA, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, their inputs, and the planted faults |
-| `doc/` | channel architecture, design review findings, design failures, crossing runs, the drawn OTA and its picture |
+| `doc/` | the datasheet and its plots (made by `doc/plots.py`), channel architecture, configuration register, channel model, design review findings, design failures, crossing runs, the drawn OTA |
