@@ -570,3 +570,17 @@ commit 8d25cea). The planted fault is now a one-net slip in the second tap selec
 which leaves every deck's operating point alone and moves the DAC taps. The model also gives a
 figure, never a stop, when no charge gives a TimeDIFF: 100% recovered-charge error, or a
 ``td_error_pct`` of 100% when the transistor run has no valid hit.
+
+CI over its CPU budget
+----------------------
+
+With the model, its planted fault and the flow added, ``.ci/run`` on a clean clone of commit
+664febc took 148.5 CPU minutes (22.4 minutes on 8 cores), against the 150 allowed and with no
+room for a slower machine. The 30-sample ``dnl`` run was the largest part, at 77 s a sample,
+because it swept all 256 codes at 8 points a code. The sweep now steps only the segment bits (16
+segments at 8 points) with the fine bits at zero, and reads the 16 codes of each segment at the
+fine-string nodes, where the tap that a code selects stands at DC because the tap tree carries
+no current. On mismatch samples 1 to 3 at tt the taps read this way are within 2.0 uV (0.008 LSB)
+of the full sweep's ``thr1`` and ``thr2`` in the CI run, and the worst DNL moved from 0.0706,
+0.0776 and 0.0694 LSB to 0.0726, 0.0800 and 0.0714 LSB. A run takes 18 s at tt. The difference
+is the tap tree's leakage with the fine bits in another state, and it is left in the figure.
