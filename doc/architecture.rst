@@ -216,7 +216,9 @@ The codes follow from the noise. THR1 at the comparator input, less a 3-sigma co
 corner, and the lowest charge must settle at least 1.3 times above THR2 plus a 3-sigma offset.
 The thresholds scale with VDD. `enc` prints `thr1_margin_sigma` from the noise at the comparator
 input (its own preamplifier included) and the THR1 voltage at that corner's supply. The codes
-are kept in one include file read by every channel bench and by `enc`.
+are the reset values of the configuration register (Configuration register and serial
+interface), which drives the DAC in every channel bench. `enc` and the model's DAC deck read the
+same two codes from one include file, and a test holds the register's reset word to them.
 
 The codes are 134 (33.5 mV at 1.2 V) and 176 (44 mV). THR1 then stands 5.66 noise sigmas clear at
 tt, 5.72 at ss_cold and 5.12 at ff_hot, where the comparator input sees 4.6, 4.0 and 5.7 mV rms.

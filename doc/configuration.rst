@@ -82,7 +82,8 @@ The reset after power-up or after a load stores THR1 about 1 mV high. The clamps
 comparator's coupling capacitor to its DAC tap, and the common-mode movement of the shaper
 output during the reset pumps charge into the taps. THR1 at code 134 comes from the middle of a
 fine string (about 8 kOhm), so it recovers over about 100 ns, while THR2 at code 176 sits on a
-coarse tap and hardly moves. In the model bench's run at tt, the first 20 fC hit after power-up
-gave a TimeDIFF of 1.807 ns and the same hit after the next reset 1.964 ns. Every later reset,
+coarse tap and hardly moves. At tt a 20 fC hit in the high range right after power-up gave a
+TimeDIFF of 1.807 ns (the first version of the model bench's channel deck), and the same hit
+after the next reset gives 1.964 ns (the present deck, in ``.ci/run`` on commit eba0c98). Every later reset,
 after a hit or a refresh, stores the settled level. Calibration data should therefore skip the
 first hit after power-up or a load.

@@ -90,10 +90,10 @@ gets no curve and 100%. In the same way ``td_error_pct`` is 100% when the model 
 transistor run gives no TimeDIFF for the 20 fC hit. Every form's worst error is printed as well
 (``cal_error_<range>_<form>_pct``).
 
-In the runs made with ``signoff sim signoff/aquaslope.toml model`` at each corner on commit
-6b16158, ``logarithm`` was kept in both ranges at every corner, with worst errors of 0.87 to
-0.91% (low) and 0.91 to 1.06% (high). ``inverse`` gave 27 to 33%, and ``inverse_offset`` 2.2 to
-3.4%.
+In ``.ci/run`` on a clean clone of commit eba0c98, ``logarithm`` was kept in both ranges at
+every corner, with worst errors of 0.87 to 0.91% (low) and 0.92 to 1.06% (high). ``inverse``
+gave 26.5 to 27.5% (low) and 22.5 to 27.3% (high), and ``inverse_offset`` 2.0 to 2.2% and 1.3 to
+2.0%. The datasheet gives the coefficients.
 
 Agreement with the transistors
 ------------------------------
@@ -102,10 +102,11 @@ Agreement with the transistors
 loaded through the serial interface during reset) with two 20 fC hits. The first only starts a
 reset, because the reset after power-up stores THR1 about 1 mV high (Configuration register and
 serial interface, First hit after a restart). The second hit comes about 60 ns after the next
-ready. ``td_error_pct`` is the model's TimeDIFF at 20 fC against that hit's. At tt in the run
-above the model gave 1.969 ns and the transistors 1.964 ns, 0.26% apart. The transistor run is
+ready. ``td_error_pct`` is the model's TimeDIFF at 20 fC against that hit's. At tt in the same
+CI run the model gave 1.969 ns and the transistors 1.964 ns, 0.26% apart. The transistor run is
 made at tt alone, where the specification compares the two, and takes about 130 of the bench's
-170 CPU seconds there. At ss_cold and ff_hot the bench takes about 45 s.
+182 s there (one thread, with CI's other runs sharing the machine). At ss_cold and ff_hot the
+bench took 44 and 57 s.
 
 TimeDIFF-referred noise
 -----------------------
@@ -123,8 +124,9 @@ has no periodic noise analysis, so these are estimates from a stationary spectru
 The noise of the comparators themselves is left out (it is in the ``enc`` bench's
 ``comparator_noise_uv``).
 
-At the low end of each range the figure is close to ENC (0.39 to 0.45 fC at 4 fC, 0.52 to 0.53 fC
-at 10 fC). At the high end it is 5.4 to 5.6 fC at 40 fC and 8.8 to 8.9 fC at 100 fC, because
+In the same CI run, at the low end of each range the figure is close to ENC (0.39 to 0.45 fC at
+4 fC, 0.52 to 0.58 fC at 10 fC). At the high end it is 5.4 to 6.3 fC at 40 fC and 8.8 to 10.0 fC
+at 100 fC, because
 TimeDIFF there is short and flat (dTD/dQ is about 2.5 ps/fC at 100 fC) and the two slopes
 differ, so the slow part of the baseline noise no longer cancels. Most of that part lies below
 1 MHz. A hit that comes soon after a reset sees less of it than the stationary estimate says.

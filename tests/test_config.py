@@ -188,3 +188,10 @@ def test_serial_include_clocks_every_bit():
     assert sclk.count("{vdd}") == 2 * config.WIDTH
     load = next(line for line in text.splitlines() if line.startswith("vserial_load"))
     assert f"{config.LOAD_RISE:g}n 0" in load
+
+
+def test_register_resets_to_the_codes_of_the_noise_benches():
+    text = Path("benches/codes.inc").read_text()
+    codes = dict(re.findall(r"(code[12])=(\d+)", text))
+    fields = config.decode(config.encode())
+    assert (fields["code1"], fields["code2"]) == (int(codes["code1"]), int(codes["code2"])) == (134, 176)

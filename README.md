@@ -10,8 +10,11 @@ The detector (20 pF behind 50 ohm) drives a fully differential charge-sensitive 
 second stage, a continuous-time CMFB, and a second compensation with a nulling resistor that is
 switched in for the reset. A single-pole shaper (15 ns, gain 1.5) follows, and its output is
 AC-coupled into two latching comparators whose thresholds come from an 8-bit two-level resistor
-string. A SystemVerilog sequencer, cosimulated in ngspice, forms the TimeDIFF pulse and runs the
-reset phases.
+string. The channel logic in SystemVerilog, cosimulated in ngspice, forms the TimeDIFF pulse and
+runs the reset phases, and a configuration register loaded through a three-pin serial interface
+holds the threshold codes, the range and the phase lengths. A Python model of the channel, with
+its parameters from block runs at each corner, fits the calibration curve that turns TimeDIFF
+back into charge.
 
 ```
              rng      cc nul fb                 shr             clamp clr
@@ -31,32 +34,45 @@ reset phases.
 
 ## Results
 
-The channel figures below come from `signoff run signoff/aquaslope.toml` on commit b0c579c. In
-those runs the preamplifier OTA is simulated as extracted from its drawn layout (wiring
-capacitance included), and every other block from its schematic with junction areas and
-estimated wire loads; the sign-off report labels such mixed runs "on the schematic". The
-`tdlow` and `tdhigh` rows come from `.ci/run` on a clean clone of commit 828e28f, after their
-hits were moved closer together (each drop moved by about 1 ps); every other figure came out the
-same there. The limits are the specification's.
+The channel's datasheet, [aquaslope charge front-end channel](doc/datasheet.rst), gives its pins, the configuration register, its
+characteristics over the corners, the calibration curves and its main plots. The figures below
+come from `.ci/run` on a clean clone of commit eba0c98, whose `signoff run
+signoff/aquaslope.toml` ends in SIGNOFF PASS: every locked row is met and every planted fault
+is caught. The two stretch rows are missed and printed, and `signoff/pending` lists what is still
+open beyond the locked rows. In the channel benches the preamplifier OTA is simulated as
+extracted from its drawn layout (wiring capacitance included), and every other block from its
+schematic with junction areas and estimated wire loads; the sign-off report labels such mixed
+runs "on the schematic". The `model` rows come from the channel model, whose parameters come
+from block runs at each corner with the OTA extracted. The limits are the specification's.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Hits counted, 4 fC and 40 fC, low range (`hit`) | 2 | 2 | 2 | 2 |
-| TimeDIFF at 4 fC / 40 fC, ns (`hit`) | | 6.84 / 0.82 | 6.87 / 0.87 | 6.67 / 0.78 |
+| TimeDIFF at 4 fC / 40 fC, ns (`hit`) | | 6.83 / 0.82 | 6.86 / 0.87 | 6.67 / 0.78 |
 | Hits under mismatch, 10 samples at tt (`hit`) | 2 | 2 in every sample | | |
-| Least TimeDIFF drop, low range, ns (`tdlow`) | at least 0.001 | 0.258 | 0.283 | 0.242 |
+| Least TimeDIFF drop, low range, ns (`tdlow`) | at least 0.001 | 0.258 | 0.282 | 0.242 |
 | Least TimeDIFF drop, high range, ns (`tdhigh`) | at least 0.001 | 0.173 | 0.181 | 0.158 |
+| Recovered-charge error after calibration, low / high range, % (`model`) | at most 8 | 0.89 / 0.95 | 0.87 / 0.92 | 0.91 / 1.06 |
+| Model TimeDIFF against transistors, 20 fC, high range, % (`model`) | at most 5 | 0.26 | | |
 | ENC, low range, fC (`enc`, .noise estimate) | at most 0.5 (stretch 0.3) | 0.282 | 0.263 | 0.322 |
 | Ready after 100 fC, ns (`ready`) | at most 200 (stretch 120) | 178.1 | 178.1 | 178.1 |
-| Baseline 200 ns after 100 fC, mV (`ready`) | at most 2 | 0.007 | 1.21 | 0.002 |
+| Baseline 200 ns after 100 fC, mV (`ready`) | at most 2 | 0.017 | 1.20 | 0.005 |
 | CSA phase margin amplifying, deg (`loop`) | at least 55 | 75.9 | 73.1 | 77.4 |
 | CSA phase margin in reset, deg (`loop`) | at least 45 | 58.1 | 64.5 | 52.5 |
 | CSA CMFB margin amplifying / reset, deg (`loop`) | 55 / 45 | 65.7 / 112.2 | 68.3 / 119.0 | 59.9 / 107.6 |
 | Shaper margin shaping / reset / CMFB, deg (`shloop`) | 55 / 45 / 55 | 85.5 / 62.0 / 76.1 | 86.3 / 62.2 / 75.8 | 83.7 / 62.0 / 75.6 |
 | Reference current after ramp over its operating point (`startup`) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| Threshold DNL, 3 sigma of 30 samples at tt, LSB (`dnl`) | at most 0.5 | 0.088 | | |
+| Threshold DNL, 3 sigma of 30 samples at tt, LSB (`dnl`) | at most 0.5 | 0.090 | | |
 | Total power, mW (`power`) | at most 7 | 5.35 | | |
-| Sequencer bench failures / unknown outputs (`logic`, RTL) | 0 / 0 | 0 / 0 | | |
+| Logic bench failures / unknown outputs (`logic`, RTL) | 0 / 0 | 0 / 0 | | |
+| Logic routing violations (`flow`) | 0 | 0 | | |
+| Logic worst setup / hold slack, slow and fast corners, 5% derate, ns (`flow`) | at least 0 / 0 | 0.649 / 0.114 | | |
+
+The planted faults are each caught by their row: `fb_driver_polarity` (feedback switches
+driven with the wrong polarity) by `function_typical`, `thr2_decoder_bit` (one net of the THR2
+segment decoder) by `calibration_low` through the model, `config_release_short` (the release
+count's reset value one short) by `logic_bench`, and, in the OTA's own configuration,
+`pair_finger_wrong_side` by its LVS.
 
 The stretch rows (ENC 0.3 fC at ff_hot, ready 120 ns) are missed and printed. Design figures
 from the same run, which no locked row judges:
@@ -70,7 +86,7 @@ from the same run, which no locked row judges:
 | THR1 over the noise at the comparator input, sigmas (`enc`) | at least 5 | 5.66 | 5.72 | 5.12 |
 | Largest shaper move after a clamp release, mV (`hit`) | at most 3 | 0.34 | 0.30 | 0.37 |
 
-Over the 10 mismatch samples of `hit` at tt the release move is 0.19 to 1.56 mV. Rows that are
+Over the 10 mismatch samples of `hit` at tt the release move is 0.24 to 1.25 mV. Rows that are
 not met, and parts not built yet, are listed with their reasons in `signoff/pending`. Runs made
 outside CI (each block's bench at the crossing corners, a 30-sample `hit` run, `dnl` at ss_cold)
 are recorded in Crossing-corner runs.
@@ -105,8 +121,10 @@ and the coupling onto the inputs are described in Drawn preamplifier OTA.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under
 `$PDK_ROOT`, KLayout's Python module for the kit's PCells, and the sign-off command `signoff`.
-Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; with rows still pending
-the channel's run ends in SIGNOFF OPEN. Pinned Python packages are in `requirements.txt`.
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; a run that fails only
+rows listed in `signoff/pending` ends in SIGNOFF OPEN. The flow bench also needs
+OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform. Pinned Python packages
+are in `requirements.txt` (matplotlib only for the datasheet plots).
 
 Two commands do the whole set-up and work. The first installs what is missing, builds the
 sequencer and the OTA layout, and runs two hits (4 fC, then 40 fC) through the channel at tt,
