@@ -118,25 +118,19 @@ def printed(text, names):
 
 
 def read_table(path, columns):
-    """Columns of a wrdata file (wr_singlescale, wr_vecnames) as arrays, by name."""
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) as arrays, by name, read by the
+    same parser as the channel benches' waveforms."""
     path = Path(path)
     if not path.exists():
         raise ModelError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ModelError(f"{path} is empty")
-    names = lines[0]
-    if missing := [name for name in columns if name not in names]:
-        raise ModelError(f"{path} has no column {', '.join(missing)} (found {' '.join(names)})")
     try:
-        values = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise ModelError(f"{path} holds a value that is not a number") from None
-    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] != len(names):
-        raise ModelError(f"{path} has ragged or too few rows")
-    if not np.all(np.isfinite(values)):
-        raise ModelError(f"{path} holds a value that is not finite")
-    return {name: values[:, names.index(name)] for name in columns}
+        waves = measure.parse_waves(path.read_text(), str(path))
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    table = {waves.names[0]: waves.time, **waves.columns}
+    if missing := [name for name in columns if name not in table]:
+        raise ModelError(f"{path} has no column {', '.join(missing)} (found {' '.join(waves.names)})")
+    return {name: np.array(table[name]) for name in columns}
 
 
 # Blocks

@@ -156,23 +156,17 @@ def _json_number(value, where):
 
 
 def read_columns(path, columns):
-    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = [line.split() for line in _read_text(path).splitlines() if line.strip()]
-    if not lines:
-        raise PlotError(f"{path} is empty")
-    names = lines[0]
-    missing = [name for name in columns if name not in names]
+    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, read
+    by the channel benches' waveform parser."""
+    try:
+        waves = measure.parse_waves(_read_text(path), str(path))
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    table = {waves.names[0]: waves.time, **waves.columns}
+    missing = [name for name in columns if name not in table]
     if missing:
-        raise PlotError(f"{path} has no column {', '.join(missing)} (found {', '.join(names)})")
-    table = {name: [] for name in columns}
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names):
-            raise PlotError(f"{path} line {number}: {len(fields)} values for {len(names)} columns")
-        for name in columns:
-            table[name].append(_number(fields[names.index(name)], f"{path} line {number}"))
-    if len(table[columns[0]]) < 2:
-        raise PlotError(f"{path} holds fewer than two rows")
-    return table
+        raise PlotError(f"{path} has no column {', '.join(missing)} (found {', '.join(waves.names)})")
+    return {name: list(table[name]) for name in columns}
 
 
 def phase_margin(frequency, gain_db, phase_deg):
