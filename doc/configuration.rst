@@ -55,7 +55,8 @@ so a host can shift the word in during reset, raise ``load`` and then release ``
 case ``load`` must stay high, with ``sclk`` idle, until at least 30 ns after ``rst_n`` rises,
 because the 20 ns count only starts once the reset synchroniser has let go. The channel benches load the high range that way:
 50 bits at 250 MHz from 50 ns, ``load`` at 270 ns and ``rst_n`` at 300 ns. The restart then costs
-about 10 ns of the first reset, and ready rises at 473 ns instead of 463 ns.
+about 10 ns of the first reset, and ready rises at 473 ns instead of 463 ns (``ready`` bench at
+tt with the load, and ``hit`` without it, both in ``.ci/run`` on commit eba0c98, OTA extracted).
 
 Until a word is loaded the outputs hold the reset values, so a host that never uses the
 interface gets the low range with codes 134 and 176. ``load`` must then be tied low. A ``load``

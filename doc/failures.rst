@@ -519,7 +519,8 @@ Model short of the transistors by 6%
 ------------------------------------
 
 The first model took the CSA's closed loop from a two-pole fit of the OTA's gain and the ideal
-feedback factor C_f / (C_f + C_det + C_in). At tt it gave 1.694 ns at 20 fC in the high range
+feedback factor C_f / (C_f + C_det + C_in). At tt (``signoff sim`` of the model bench, OTA
+extracted) it gave 1.694 ns at 20 fC in the high range
 against 1.807 ns on transistors (6.3%), with calibration errors of 3.7% (low) and 6.0% (high).
 Two causes were found. The fitted loop peaked by 20% near 25 MHz where the CSA itself does not,
 because the OTA's input capacitance doubles there and its second stage is not a plain pole. And
