@@ -3,6 +3,7 @@
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -309,9 +310,12 @@ def pcell(kind, **given):
         path = OUT / "pcells" / f"{name}.gds"
         if not path.exists():
             path.parent.mkdir(parents=True, exist_ok=True)
-            environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
-            python = os.environ.get("PYTHON_EXE", "python3")
-            subprocess.run([python, "-c", MAKER, name, kind, json.dumps(given), str(path)], env=environment, check=True)
+            # The kit's PCell library writes fixed file names into the temporary folder, so
+            # each run gets a folder of its own and two builds on one machine never collide.
+            with tempfile.TemporaryDirectory(prefix="pcell-") as scratch:
+                environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=scratch)
+                python = os.environ.get("PYTHON_EXE", "python3")
+                subprocess.run([python, "-c", MAKER, name, kind, json.dumps(given), str(path)], env=environment, check=True)
         cell = next(one for one in gdstk.read_gds(str(path)).cells if one.name == name)
         library.add(cell)
         made[name] = cell
