@@ -6,9 +6,8 @@
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sequencer.inc
 
-* detector and dummy, 20 pF behind 50 ohm each; idet is set by the bench
+* detector behind 50 ohm, its capacitance and current idet set by the bench, and the 20 pF dummy
 rdet det in 50
-cdet det 0 20p
 rdummy dum dummy 50
 cdummy dum 0 20p
 

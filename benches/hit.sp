@@ -5,6 +5,10 @@ aquaslope hit: 4 fC then 40 fC in the low range, each measured by TimeDIFF
 vdd vdd 0 pwl(0 0 200n {vdd})
 .param t_rst_release=300n
 .include $ROOT/benches/channel.inc
+
+* detector capacitance, 20 pF unless a row sets it
+.param cdet=20p
+cdet det 0 {cdet}
 .include $ROOT/benches/serial_idle.inc
 
 * hits of 1 ns rise and 4 ns fall, after ready

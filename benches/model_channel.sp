@@ -6,6 +6,10 @@ aquaslope model_channel: two 20 fC hits in the high range, the second the transi
 vdd vdd 0 pwl(0 0 200n {vdd})
 .param t_rst_release=300n
 .include $ROOT/benches/channel.inc
+
+* detector capacitance, 20 pF unless a row sets it
+.param cdet=20p
+cdet det 0 {cdet}
 .include $ROOT/benches/serial_high.inc
 
 .param t_first=490n t_hit=735n q_hit=20f

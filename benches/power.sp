@@ -5,6 +5,10 @@ aquaslope power: channel supply over 1 us with one 100 fC hit
 vdd vdd 0 pwl(0 0 200n {vdd})
 .param t_rst_release=300n
 .include $ROOT/benches/channel.inc
+
+* detector capacitance, 20 pF unless a row sets it
+.param cdet=20p
+cdet det 0 {cdet}
 .include $ROOT/benches/serial_high.inc
 
 .param t_hit=700n q_hit=100f

@@ -5,6 +5,10 @@ aquaslope ready: recovery after a 100 fC hit in the high range
 vdd vdd 0 pwl(0 0 200n {vdd})
 .param t_rst_release=300n
 .include $ROOT/benches/channel.inc
+
+* detector capacitance, 20 pF unless a row sets it
+.param cdet=20p
+cdet det 0 {cdet}
 .include $ROOT/benches/serial_high.inc
 
 .param t_hit=500n q_hit=100f

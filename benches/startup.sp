@@ -3,6 +3,10 @@ aquaslope startup: supply ramped from zero in 1 us, then a 4 fC hit
 vdd vdd 0 pwl(0 0 1u {vdd})
 .param t_rst_release=1.1u
 .include $ROOT/benches/channel.inc
+
+* detector capacitance, 20 pF unless a row sets it
+.param cdet=20p
+cdet det 0 {cdet}
 .include $ROOT/benches/serial_idle.inc
 
 .param t_hit=1.3u q_hit=4f

@@ -5,6 +5,10 @@ aquaslope tdlow: TimeDIFF of six charges from 4 to 40 fC, low range
 vdd vdd 0 pwl(0 0 200n {vdd})
 .param t_rst_release=300n
 .include $ROOT/benches/channel.inc
+
+* detector capacitance, 20 pF unless a row sets it
+.param cdet=20p
+cdet det 0 {cdet}
 .include $ROOT/benches/serial_idle.inc
 
 * six log-spaced charges, each after the channel is ready again: 162 ns after q2, which
