@@ -225,3 +225,52 @@ tt, 5.72 at ss_cold and 5.12 at ff_hot, where the comparator input sees 4.6, 4.0
 The 4 fC step at the comparator input is 65, 60 and 71 mV, 1.35, 1.37 and 1.34 times THR2 plus
 4.5 mV. The noise rule puts THR1 at code 132 or more (set by ff_hot), and the THR2 rule puts
 THR2 at code 182 or less (set by tt and ff_hot); 134 and 176 sit two and six codes inside.
+
+Tube signals and in-situ calibration
+------------------------------------
+
+A drift tube differs from the bench's ideal hit in three ways that the channel must handle. Its
+capacitance depends on the tube's length, so the detector is not matched by the fixed 20 pF
+dummy. Its current goes on after the leading edge as roughly i0/(1 + t/t0) while the ions drift.
+And each channel's calibration curve must be taken on the chip. This revision adds a valid window
+that refuses slow ramps, a programmable dead time, and test-pulse injection owned by the
+sequencer. The configuration register gains the fields ``dead`` and ``tp``, and the valid
+window's reset value becomes 4 cycles (Configuration register and serial interface).
+
+Valid window and dead time
+   A hit is valid only if q2 follows q1 within the window. The longest true TimeDIFF is 11.8 ns
+   (4 fC, ff, 85 C, 1.32 V, wcs passives), and 4 cycles pass every TimeDIFF up to 20 ns whatever
+   the clock phase while refusing every one from 30 ns. The ion tail integrates on the floating
+   CSA input after each re-arm and ramps the shaper slowly, so a window of this length refuses
+   most tail ramps. After a measurement the reset can also hold the CSA in unity feedback for
+   ``dead`` times 40 ns, with the switches of the settle phase, so the tail flows through the
+   closed feedback switch instead of charging Cf. A refresh, a restart and the power-on reset
+   skip the dead time. Its reset value is 0, because the ``ready`` row of the specification is
+   measured with the reset values, and a tube setting (dead time and window) is given in the
+   datasheet with ``ready`` then 178 ns plus the dead time. A refused trip still resets the
+   channel, so the tail can keep the channel busy but never drives the CSA out of its swing.
+
+Test-pulse injection
+   A 100 fF cap_cmim (``testpulse`` block) sits on the detector input with its free plate
+   switched from vss to an external level ``vcal`` while ``strobe`` is high, so it injects
+   C_inj times ``vcal`` (4 to 100 fC for 40 mV to 1 V). An equal capacitor with the same switches
+   held at vss sits on the dummy input, so both inputs keep one capacitance. C_inj and Cf are both
+   cap_cmim, so the test charge in units of Cf holds over the passive corners, while the absolute
+   charge carries the MIM's 0.9 to 1.1 corner spread, a scale for the whole die. The sequencer
+   owns ``strobe``, because the CSA has no DC path: a strobe that fell while the channel is armed
+   would leave its negative charge on the input until the next reset (a 4 fC pulse puts the
+   shaper 74 mV low). A rising request on the ``tp`` pin raises ``strobe`` only while the channel
+   is armed with no hit in flight and the ``tp`` bit is set, and ``strobe`` falls only when the
+   reset enters the feedback phase, so the injected charge leaves through the closed feedback
+   switch.
+
+Unmatched detector
+   The common-mode step of the CSA outputs when ``fb`` opens (about 0.21 V at tt, 0.72 of the
+   CMFB reference step, because the CMFB loop gain is low) and the feedback switches' channel
+   charge both reach each floating input as common-mode charge, about +17 fC and -17 fC at tt in
+   the low range. With the detector at 15 or 25 pF against the 20 pF dummy the loop turns that
+   into a difference. At tt in the low range the two nearly cancel in their final value, but the
+   switch charge arrives at the edge and the output's common mode follows some 15 ns later, so the
+   difference rises to about 50 mV at the CSA and is still moving when the clamps open. Two
+   designs that cancel the charge at the input were tried (Design failures, Release step with a
+   detector unlike its dummy) and neither met the 3 mV release budget, so this item stays open.

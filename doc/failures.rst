@@ -585,3 +585,37 @@ no current. On mismatch samples 1 to 3 at tt the taps read this way are within 2
 of the full sweep's ``thr1`` and ``thr2`` in the CI run, and the worst DNL moved from 0.0706,
 0.0776 and 0.0694 LSB to 0.0726, 0.0800 and 0.0714 LSB. A run takes 18 s at tt. The difference
 is the tap tree's leakage with the fine bits in another state, and it is left in the figure.
+
+Release step with a detector unlike its dummy
+---------------------------------------------
+
+With the detector at 15 or 25 pF against the 20 pF dummy, the first 4 fC hit of ``hit`` gave
+5.14 and 12.82 ns against 6.86 ns matched, and ``release_step_mv`` was 7.9 and 7.3 mV at tt
+(``signoff sim`` of ``hit`` with ``--at cdet=15p,25p`` on commit c0dd24a, OTA extracted). Scratch
+decks that saved the input nodes showed the cause. When ``fb`` opens, the output common mode
+rises by about 0.21 V at tt (0.18 V at ss_cold, 0.25 V at ff_hot), only 0.72 of the CMFB
+reference step, because the CMFB loop gain is low. Each Cf carries that rise onto its input as
+about +17 fC of common-mode charge, and the inner feedback switch's channel charge puts about
+-17 fC there at the edge. The two nearly cancel in their final value at tt in the low range
+(0.3 fC), but not in time, and with unequal input capacitances the differential loop turns each
+into a difference of about 50 mV at the CSA that is still moving when the clamps open. Two
+attempts to cancel the charge on the inputs were made, each run at tt with the detector at 15
+and 25 pF (``hit``, OTA extracted).
+
+Attempt 1: a copy of each Cf (80 fF, and 120 fF in the high range) from each input to a node
+that steps from ``vcm_amp`` to ``vcm_rst`` when ``fb`` opens. It took away more than the output's
+common mode put on, because that rises by only 0.72 of the reference step, and the switch
+charge was left. The CSA settled 70 mV off at 15 pF and ``release_step_mv`` was 13.6 and 13.8 mV.
+
+Attempt 2: a dummy of the inner switch's full width driven by ``fbb`` (a dummy of half the width
+left about 8 fC a side), and copies of 0.72 Cf whose step passes a 10 ns RC, near the rise of the
+output common mode. After the power-up reset the shaper then moved only 1.4 to 2.0 mV in the
+40 ns after the clamps opened, but the reset after a hit left a drift of about 15 mV over the
+next 100 ns. ``release_step_mv`` was 15.7 and 14.5 mV at tt, 16.0 and 14.2 mV at ss_cold and 12.3
+and 12.1 mV at ff_hot (15 and 25 pF). The first 4 fC hit moved less (5.83 and 7.87 ns against
+6.86 ns), but the release budget was missed by more than before, so the change was not kept.
+
+Neither attempt removes the cause, the output's common-mode step itself, which needs one output
+common mode in both states. With this OTA that means a reset path that shifts the level between
+the outputs and the inputs without a resistor or a follower in the reset loop, or a second output
+stage for the reset, and so a redrawn core. The item stays open.
