@@ -19,7 +19,7 @@ FIELDS = (
     Field("code1", 8, 134),
     Field("code2", 8, 176),
     Field("rng", 1, 0),
-    Field("timeout", 5, 16),
+    Field("timeout", 5, 4),
     Field("compensate", 4, 2),
     Field("null", 4, 1),
     Field("feedback", 4, 4),
@@ -27,6 +27,8 @@ FIELDS = (
     Field("open", 4, 1),
     Field("release", 4, 11),
     Field("arm", 4, 1),
+    Field("dead", 8, 0),
+    Field("tp", 1, 0),
 )
 NAMES = tuple(field.name for field in FIELDS)
 WIDTH = sum(field.width for field in FIELDS)
@@ -35,7 +37,7 @@ WIDTH = sum(field.width for field in FIELDS)
 SCLK_PERIOD = 4.0
 FIRST_EDGE = 50.0
 SETUP = 1.0
-LOAD_RISE = 270.0
+LOAD_RISE = 290.0
 
 PINS = ("sclk", "sdata", "load")
 STATES = {"0s": 0, "1s": 1}
@@ -102,7 +104,7 @@ def stimulus(word):
 
 def include(word, edge=0.1):
     """Text of a SPICE include that drives sclk, sdata and load from PWL sources through the
-    logic's input bridge, for the channel benches."""
+    logic's input bridge, and holds the test-pulse request idle, for the channel benches."""
     fields = decode(word)
     lines = [f"* Serial load of the configuration word {word:#x}, made by python3 -m aquaslope.config include",
              "* " + " ".join(f"{name}={value}" for name, value in fields.items())]
@@ -115,6 +117,8 @@ def include(word, edge=0.1):
         text = " ".join(f"{time:g}n {'{vdd}' if state else 0}" for time, state in points)
         lines.append(f"vserial_{pin} serial_{pin} 0 pwl({text})")
     lines.append("aserial [serial_sclk serial_sdata serial_load] [seq_d_sclk seq_d_sdata seq_d_load] seq_adc")
+    lines.append("* Test-pulse request held idle")
+    lines.append("vtp_request tp_request 0 0")
     return "\n".join(_wrap(line) for line in lines) + "\n"
 
 

@@ -15,23 +15,25 @@ xseq_q1 seq_q1_n q1 vdd 0 sg13g2_inv_1
 xseq_q2 seq_q2_n q2 vdd 0 sg13g2_inv_1
 
 * Into the logic
-aseq_in [seq_rst_n seq_q1_n seq_q2_n] [seq_d_rst_n seq_d_q1_n seq_d_q2_n] seq_adc
+* The bench drives tp_request, which the serial includes hold idle.
+aseq_in [seq_rst_n seq_q1_n seq_q2_n tp_request] [seq_d_rst_n seq_d_q1_n seq_d_q2_n seq_d_tp] seq_adc
 .model seq_adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 
-* The d_cosim lists map in order onto in[6:0] and out[25:0], top bit first
-aseq [seq_d_clk seq_d_rst_n seq_d_q1_n seq_d_q2_n seq_d_sclk seq_d_sdata seq_d_load]
+* The d_cosim lists map in order onto in[7:0] and out[26:0], top bit first
+aseq [seq_d_clk seq_d_rst_n seq_d_q1_n seq_d_q2_n seq_d_sclk seq_d_sdata seq_d_load seq_d_tp]
 + [seq_d_timediff seq_d_ready seq_d_valid seq_d_cc seq_d_nul seq_d_fb seq_d_shr seq_d_clamp seq_d_clr
 + seq_d_code1_7 seq_d_code1_6 seq_d_code1_5 seq_d_code1_4 seq_d_code1_3 seq_d_code1_2 seq_d_code1_1 seq_d_code1_0
 + seq_d_code2_7 seq_d_code2_6 seq_d_code2_5 seq_d_code2_4 seq_d_code2_3 seq_d_code2_2 seq_d_code2_1 seq_d_code2_0
-+ seq_d_rng]
++ seq_d_rng seq_d_strobe]
 + seq_logic
 * The outputs change 0.5 ns after each input event. With 10 ps, the analog solver could reject
 * a step across that event and ask Icarus to go back in time, which stops the run.
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=500p
 
 * Out of the logic
-aseq_out [seq_d_timediff seq_d_ready seq_d_valid seq_d_cc seq_d_nul seq_d_fb seq_d_shr seq_d_clamp seq_d_clr]
-+ [seq_timediff seq_ready seq_valid seq_cc seq_nul seq_fb seq_shr seq_clamp seq_clr] seq_dac
+aseq_out [seq_d_timediff seq_d_ready seq_d_valid seq_d_cc seq_d_nul seq_d_fb seq_d_shr seq_d_clamp seq_d_clr
++ seq_d_strobe]
++ [seq_timediff seq_ready seq_valid seq_cc seq_nul seq_fb seq_shr seq_clamp seq_clr seq_strobe] seq_dac
 aseq_config [seq_d_code1_7 seq_d_code1_6 seq_d_code1_5 seq_d_code1_4 seq_d_code1_3 seq_d_code1_2 seq_d_code1_1
 + seq_d_code1_0 seq_d_code2_7 seq_d_code2_6 seq_d_code2_5 seq_d_code2_4 seq_d_code2_3 seq_d_code2_2
 + seq_d_code2_1 seq_d_code2_0 seq_d_rng]
@@ -49,6 +51,7 @@ xseq_fb fb seq_fb vdd 0 sg13g2_buf_4
 xseq_shr shr seq_shr vdd 0 sg13g2_buf_4
 xseq_clamp clamp seq_clamp vdd 0 sg13g2_buf_4
 xseq_clr clr seq_clr vdd 0 sg13g2_buf_4
+xseq_strobe strobe seq_strobe vdd 0 sg13g2_buf_2
 xseq_code1_7 code1_7 seq_code1_7 vdd 0 sg13g2_buf_2
 xseq_code1_6 code1_6 seq_code1_6 vdd 0 sg13g2_buf_2
 xseq_code1_5 code1_5 seq_code1_5 vdd 0 sg13g2_buf_2

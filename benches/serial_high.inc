@@ -1,5 +1,5 @@
-* Serial load of the configuration word 0x21ac30214a1b1, made by python3 -m aquaslope.config include
-* code1=134 code2=176 rng=1 timeout=16 compensate=2 null=1 feedback=4 settle=10 open=1 release=11 arm=1
+* Serial load of the configuration word 0x435848429436200, made by python3 -m aquaslope.config include
+* code1=134 code2=176 rng=1 timeout=4 compensate=2 null=1 feedback=4 settle=10 open=1 release=11 arm=1 dead=0 tp=0
 vserial_sclk serial_sclk 0 pwl(0n 0 50n 0 50.1n {vdd} 52n {vdd} 52.1n 0 54n 0 54.1n {vdd} 56n {vdd}
 + 56.1n 0 58n 0 58.1n {vdd} 60n {vdd} 60.1n 0 62n 0 62.1n {vdd} 64n {vdd} 64.1n 0 66n 0 66.1n {vdd}
 + 68n {vdd} 68.1n 0 70n 0 70.1n {vdd} 72n {vdd} 72.1n 0 74n 0 74.1n {vdd} 76n {vdd} 76.1n 0 78n 0
@@ -20,12 +20,19 @@ vserial_sclk serial_sclk 0 pwl(0n 0 50n 0 50.1n {vdd} 52n {vdd} 52.1n 0 54n 0 54
 + {vdd} 216n {vdd} 216.1n 0 218n 0 218.1n {vdd} 220n {vdd} 220.1n 0 222n 0 222.1n {vdd} 224n {vdd}
 + 224.1n 0 226n 0 226.1n {vdd} 228n {vdd} 228.1n 0 230n 0 230.1n {vdd} 232n {vdd} 232.1n 0 234n 0
 + 234.1n {vdd} 236n {vdd} 236.1n 0 238n 0 238.1n {vdd} 240n {vdd} 240.1n 0 242n 0 242.1n {vdd} 244n
-+ {vdd} 244.1n 0 246n 0 246.1n {vdd} 248n {vdd} 248.1n 0)
++ {vdd} 244.1n 0 246n 0 246.1n {vdd} 248n {vdd} 248.1n 0 250n 0 250.1n {vdd} 252n {vdd} 252.1n 0
++ 254n 0 254.1n {vdd} 256n {vdd} 256.1n 0 258n 0 258.1n {vdd} 260n {vdd} 260.1n 0 262n 0 262.1n
++ {vdd} 264n {vdd} 264.1n 0 266n 0 266.1n {vdd} 268n {vdd} 268.1n 0 270n 0 270.1n {vdd} 272n {vdd}
++ 272.1n 0 274n 0 274.1n {vdd} 276n {vdd} 276.1n 0 278n 0 278.1n {vdd} 280n {vdd} 280.1n 0 282n 0
++ 282.1n {vdd} 284n {vdd} 284.1n 0)
 vserial_sdata serial_sdata 0 pwl(0n 0 49n 0 49.1n {vdd} 53n {vdd} 53.1n 0 69n 0 69.1n {vdd} 77n
 + {vdd} 77.1n 0 81n 0 81.1n {vdd} 85n {vdd} 85.1n 0 89n 0 89.1n {vdd} 97n {vdd} 97.1n 0 113n 0
-+ 113.1n {vdd} 121n {vdd} 121.1n 0 145n 0 145.1n {vdd} 149n {vdd} 149.1n 0 165n 0 165.1n {vdd} 169n
-+ {vdd} 169.1n 0 173n 0 173.1n {vdd} 177n {vdd} 177.1n 0 185n 0 185.1n {vdd} 189n {vdd} 189.1n 0
-+ 193n 0 193.1n {vdd} 197n {vdd} 197.1n 0 213n 0 213.1n {vdd} 221n {vdd} 221.1n 0 225n 0 225.1n
-+ {vdd} 233n {vdd} 233.1n 0 245n 0 245.1n {vdd})
-vserial_load serial_load 0 pwl(0n 0 270n 0 270.1n {vdd})
++ 113.1n {vdd} 117n {vdd} 117.1n 0 125n 0 125.1n {vdd} 129n {vdd} 129.1n 0 145n 0 145.1n {vdd} 149n
++ {vdd} 149.1n 0 165n 0 165.1n {vdd} 169n {vdd} 169.1n 0 173n 0 173.1n {vdd} 177n {vdd} 177.1n 0
++ 185n 0 185.1n {vdd} 189n {vdd} 189.1n 0 193n 0 193.1n {vdd} 197n {vdd} 197.1n 0 213n 0 213.1n
++ {vdd} 221n {vdd} 221.1n 0 225n 0 225.1n {vdd} 233n {vdd} 233.1n 0 245n 0 245.1n {vdd} 249n {vdd}
++ 249.1n 0)
+vserial_load serial_load 0 pwl(0n 0 290n 0 290.1n {vdd})
 aserial [serial_sclk serial_sdata serial_load] [seq_d_sclk seq_d_sdata seq_d_load] seq_adc
+* Test-pulse request held idle
+vtp_request tp_request 0 0

@@ -47,9 +47,11 @@ Pin            Direction  Function
 ``sclk``       input      serial clock of the configuration register, up to 250 MHz
 ``sdata``      input      serial data, sampled on rising ``sclk``, MSB first
 ``load``       input      takes the shifted word on its rising edge; tie low when unused
+``tp``         input      test-pulse request on its rising edge, asynchronous; tie low when unused
 ``timediff``   output     high from the THR1 crossing to the THR2 crossing of a hit
 ``ready``      output     high while the channel can take a hit
 ``valid``      output     high from the end of a complete measurement to the next arm
+``strobe``     output     test-pulse edge, high from an accepted request to the next feedback phase
 =============  =========  =============================================================
 
 The analog channel (``spice/channel.spice``) has the switch controls, the threshold codes and
@@ -61,24 +63,27 @@ Configuration register
 ======  ==========  =====  ========================================================
 Bits    Field       Reset  Meaning
 ======  ==========  =====  ========================================================
-49:42   code1       134    THR1 code, 0.25 mV x VDD / 1.2 V a step above REF
-41:34   code2       176    THR2 code, must be above code1
-33      rng         0      0 for 4 to 40 fC, 1 for 10 to 100 fC
-32:28   timeout     16     longest TimeDIFF in clock cycles
-27:24   compensate  2      reset phase lengths in clock cycles
-23:20   null        1
-19:16   feedback    4
-15:12   settle      10
-11:8    open        1
-7:4     release     11
-3:0     arm         1
+58:51   code1       134    THR1 code, 0.25 mV x VDD / 1.2 V a step above REF
+50:43   code2       176    THR2 code, must be above code1
+42      rng         0      0 for 4 to 40 fC, 1 for 10 to 100 fC
+41:37   timeout     4      valid window in clock cycles (every TimeDIFF to 15 ns passes)
+36:33   compensate  2      reset phase lengths in clock cycles
+32:29   null        1
+28:25   feedback    4
+24:21   settle      10
+20:17   open        1
+16:13   release     11
+12:9    arm         1
+8:1     dead        0      dead time after a measurement, in steps of 40 ns
+0       tp          0      test pulses enabled
 ======  ==========  =====  ========================================================
 
 A word is shifted in on ``sclk`` (MSB first) and taken when ``load`` rises, after which the
 channel runs a full reset with the new settings. ``sclk`` must be idle while ``load`` is high,
 and ``load`` must stay high for at least 20 ns, or until 30 ns after ``rst_n`` rises when it
 is raised during reset. A word with code2 not above code1 is refused. A length or timeout of 0
-acts as 1. Only the reset values are covered by the transistor benches.
+acts as 1. The window, the dead time and the test pulses are described in Configuration register
+and serial interface. Only the reset values are covered by the transistor benches.
 
 Operating conditions
 --------------------
@@ -370,7 +375,9 @@ arm             1       clamps open, ``ready`` rises at the end
 
 The reset takes 30 cycles (150 ns), and ``ready`` rises 178 ns after a 100 fC hit. The first
 reset after ``rst_n`` holds the comparators cleared throughout, as does the reset after a load.
-A refresh reset runs after 3200 idle cycles (16 us) to renew the stored levels.
+A refresh reset runs after 3200 idle cycles (16 us) to renew the stored levels. A nonzero
+``dead`` adds a dead phase with the switches of settle between feedback and settle, after a
+measurement only.
 
 .. image:: plots/hit.png
 

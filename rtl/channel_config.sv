@@ -25,24 +25,28 @@ module channel_config #(
     output logic [3:0] settle_cycles,
     output logic [3:0] open_cycles,
     output logic [3:0] release_cycles,
-    output logic [3:0] arm_cycles
+    output logic [3:0] arm_cycles,
+    output logic [7:0] dead_time,
+    output logic       tp_enable
 );
 
-    localparam int WIDTH = 50;
+    localparam int WIDTH = 59;
 
     // Settings after reset
     localparam logic [WIDTH-1:0] RESET_WORD = {
         8'd134,  // code1
         8'd176,  // code2
         1'b0,    // rng
-        5'd16,   // timeout
+        5'd4,    // timeout
         4'd2,    // compensate
         4'd1,    // null
         4'd4,    // feedback
         4'd10,   // settle
         4'd1,    // open
         4'd11,   // release
-        4'd1     // arm
+        4'd1,    // arm
+        8'd0,    // dead
+        1'b0     // tp
     };
 
     logic [WIDTH-1:0] shadow, active;
@@ -69,7 +73,7 @@ module channel_config #(
 
     // With THR2 at or below THR1, q2 trips first and valid would flag a hit without a TimeDIFF
     // pulse, so such a word is never taken.
-    assign ordered = shadow[41:34] > shadow[49:42];
+    assign ordered = shadow[50:43] > shadow[58:51];
     assign restart = load_pipe[SYNC_STAGES-1] && !load_last && ordered;
 
     // Active register
@@ -78,6 +82,6 @@ module channel_config #(
         else if (restart) active <= shadow;
 
     assign {code1, code2, rng, timeout, compensate_cycles, null_cycles, feedback_cycles,
-            settle_cycles, open_cycles, release_cycles, arm_cycles} = active;
+            settle_cycles, open_cycles, release_cycles, arm_cycles, dead_time, tp_enable} = active;
 
 endmodule

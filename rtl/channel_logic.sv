@@ -13,6 +13,7 @@ module channel_logic #(
     input  logic       load,
     input  logic       q1,
     input  logic       q2,
+    input  logic       tp,
     output logic       timediff,
     output logic       ready,
     output logic       valid,
@@ -22,6 +23,7 @@ module channel_logic #(
     output logic       shr,
     output logic       clamp,
     output logic       clr,
+    output logic       strobe,
     output logic [7:0] code1,
     output logic [7:0] code2,
     output logic       rng
@@ -32,6 +34,8 @@ module channel_logic #(
     logic [4:0] timeout;
     logic [3:0] compensate_cycles, null_cycles, feedback_cycles, settle_cycles;
     logic [3:0] open_cycles, release_cycles, arm_cycles;
+    logic [7:0] dead_time;
+    logic tp_enable;
 
     // Reset release synchroniser
     always_ff @(posedge clk or negedge rst_n)
@@ -57,7 +61,9 @@ module channel_logic #(
         .settle_cycles     (settle_cycles),
         .open_cycles       (open_cycles),
         .release_cycles    (release_cycles),
-        .arm_cycles        (arm_cycles)
+        .arm_cycles        (arm_cycles),
+        .dead_time         (dead_time),
+        .tp_enable         (tp_enable)
     );
 
     sequencer #(.SYNC_STAGES(SYNC_STAGES), .REFRESH(REFRESH)) control (
@@ -66,6 +72,7 @@ module channel_logic #(
         .restart           (restart),
         .q1                (q1),
         .q2                (q2),
+        .tp                (tp),
         .timeout           (timeout),
         .compensate_cycles (compensate_cycles),
         .null_cycles       (null_cycles),
@@ -74,6 +81,8 @@ module channel_logic #(
         .open_cycles       (open_cycles),
         .release_cycles    (release_cycles),
         .arm_cycles        (arm_cycles),
+        .dead_time         (dead_time),
+        .tp_enable         (tp_enable),
         .timediff          (timediff),
         .ready             (ready),
         .valid             (valid),
@@ -82,7 +91,8 @@ module channel_logic #(
         .fb                (fb),
         .shr               (shr),
         .clamp             (clamp),
-        .clr               (clr)
+        .clr               (clr),
+        .strobe            (strobe)
     );
 
 endmodule

@@ -4,6 +4,8 @@
 // the clock, and a timeout ends it by dropping ready. The reset, with its phase lengths and timeout
 // from the configuration register, runs with clr held after reset_n is released and after every
 // restart (a new configuration), and again after REFRESH idle cycles to refresh the stored levels.
+// After a measurement the reset can hold the CSA in unity feedback for a dead time, and while
+// armed a test-pulse request raises strobe until the next reset closes the feedback switch.
 
 `timescale 1ns/1ps
 
@@ -16,6 +18,7 @@ module sequencer #(
     input  logic       restart,
     input  logic       q1,
     input  logic       q2,
+    input  logic       tp,
     input  logic [4:0] timeout,
     input  logic [3:0] compensate_cycles,
     input  logic [3:0] null_cycles,
@@ -24,6 +27,8 @@ module sequencer #(
     input  logic [3:0] open_cycles,
     input  logic [3:0] release_cycles,
     input  logic [3:0] arm_cycles,
+    input  logic [7:0] dead_time,
+    input  logic       tp_enable,
     output logic       timediff,
     output logic       ready,
     output logic       valid,
@@ -32,7 +37,8 @@ module sequencer #(
     output logic       fb,
     output logic       shr,
     output logic       clamp,
-    output logic       clr
+    output logic       clr,
+    output logic       strobe
 );
 
     typedef enum logic [3:0] {
@@ -42,13 +48,16 @@ module sequencer #(
         COMPENSATE,
         NULL_INPUTS,
         FEEDBACK,
+        DEAD,
         SETTLE,
         OPEN,
         RELEASE,
         ARM
     } phase_t;
 
-    localparam int COUNT_WIDTH = $clog2(REFRESH + 1);
+    // The count spans the refresh interval and the longest dead time
+    localparam int DEAD_LIMIT = 255 * 8;
+    localparam int COUNT_WIDTH = $clog2((REFRESH > DEAD_LIMIT ? REFRESH : DEAD_LIMIT) + 1);
 
     // While reset_n is low the switches stand as in null, with fb open. The CSA inputs are then
     // held at vcm_rst and the OTA is kept out of unity feedback, where it can lock with its
@@ -57,9 +66,9 @@ module sequencer #(
 
     phase_t phase, next_phase;
     logic [COUNT_WIDTH-1:0] count;
-    logic [SYNC_STAGES-1:0] q1_pipe, q2_pipe;
-    logic q1_sync, q2_sync;
-    logic first, clean;
+    logic [SYNC_STAGES-1:0] q1_pipe, q2_pipe, tp_pipe;
+    logic q1_sync, q2_sync, tp_last, tp_rise;
+    logic first, clean, measured;
     logic [5:0] switches, next_switches;
     logic phase_done;
 
@@ -76,6 +85,18 @@ module sequencer #(
     assign q1_sync = q1_pipe[SYNC_STAGES-1];
     assign q2_sync = q2_pipe[SYNC_STAGES-1];
 
+    // Test-pulse request synchroniser and rising edge
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            tp_pipe <= '0;
+            tp_last <= 1'b0;
+        end else begin
+            tp_pipe <= {tp_pipe[SYNC_STAGES-2:0], tp};
+            tp_last <= tp_pipe[SYNC_STAGES-1];
+        end
+
+    assign tp_rise = tp_pipe[SYNC_STAGES-1] && !tp_last;
+
     // Last count of each phase, a length of 0 taken as 1
     function automatic logic [COUNT_WIDTH-1:0] last_count(logic [4:0] cycles);
         return cycles == 5'd0 ? '0 : COUNT_WIDTH'(cycles - 5'd1);
@@ -89,6 +110,7 @@ module sequencer #(
             COMPENSATE:  phase_done = count == last_count({1'b0, compensate_cycles});
             NULL_INPUTS: phase_done = count == last_count({1'b0, null_cycles});
             FEEDBACK:    phase_done = count == last_count({1'b0, feedback_cycles});
+            DEAD:        phase_done = count == COUNT_WIDTH'({dead_time - 8'd1, 3'b111});
             SETTLE:      phase_done = count == last_count({1'b0, settle_cycles});
             OPEN:        phase_done = count == last_count({1'b0, open_cycles});
             RELEASE:     phase_done = count == last_count({1'b0, release_cycles});
@@ -100,7 +122,8 @@ module sequencer #(
 
     // Next phase
     // A lone synchronised q2 in armed starts the reset at once, because the channel would
-    // otherwise stay blind until the refresh.
+    // otherwise stay blind until the refresh. Only a reset that follows a measurement, or such
+    // a lone q2, runs the dead time.
     always_comb begin
         next_phase = phase;
         case (phase)
@@ -111,7 +134,10 @@ module sequencer #(
             MEASURE:     if (q2_sync || phase_done) next_phase = COMPENSATE;
             COMPENSATE:  if (phase_done) next_phase = NULL_INPUTS;
             NULL_INPUTS: if (phase_done) next_phase = FEEDBACK;
-            FEEDBACK:    if (phase_done) next_phase = SETTLE;
+            FEEDBACK:
+                if (phase_done && measured && dead_time != 8'd0) next_phase = DEAD;
+                else if (phase_done)                             next_phase = SETTLE;
+            DEAD:        if (phase_done) next_phase = SETTLE;
             SETTLE:      if (phase_done) next_phase = OPEN;
             OPEN:        if (phase_done) next_phase = RELEASE;
             RELEASE:     if (phase_done) next_phase = ARM;
@@ -128,6 +154,7 @@ module sequencer #(
             COMPENSATE:  next_switches = 6'b100000;
             NULL_INPUTS: next_switches = 6'b110111;
             FEEDBACK:    next_switches = 6'b111111;
+            DEAD:        next_switches = 6'b101011;
             SETTLE:      next_switches = 6'b101011;
             OPEN:        next_switches = 6'b100011;
             RELEASE:     next_switches = 6'b000011;
@@ -145,6 +172,8 @@ module sequencer #(
             ready    <= 1'b0;
             valid    <= 1'b0;
             clean    <= 1'b0;
+            measured <= 1'b0;
+            strobe   <= 1'b0;
         end else begin
             phase <= next_phase;
             count <= next_phase == phase && !restart ? count + 1'b1 : '0;
@@ -170,6 +199,21 @@ module sequencer #(
                 valid <= q2_sync && clean;
             else if (next_phase == ARM)
                 valid <= 1'b0;
+
+            if (restart)
+                measured <= 1'b0;
+            else if (next_phase == COMPENSATE && phase != COMPENSATE)
+                measured <= phase == MEASURE || phase == ARMED && q2_sync;
+
+            // strobe rises only in armed with no hit in flight. Staying in armed rules out a
+            // synchronised hit, a refresh and a restart, and the raw q1 and q2 catch a hit that
+            // the synchronisers have not passed on yet. They are asynchronous here, so a trip at
+            // the very edge may or may not hold strobe back. strobe falls only as the feedback
+            // switch closes, so the charge of its falling edge drains through that switch.
+            if (next_phase == FEEDBACK)
+                strobe <= 1'b0;
+            else if (tp_enable && tp_rise && phase == ARMED && next_phase == ARMED && !q1 && !q2)
+                strobe <= 1'b1;
         end
 
     assign {cc, nul, fb, shr, clamp, clr} = switches;

@@ -3,18 +3,19 @@
 `timescale 1ns/1ps
 
 module sequencer_cosim (
-    input  wire [6:0]  in,
-    output wire [25:0] out
+    input  wire [7:0]  in,
+    output wire [26:0] out
 );
 
     // d_cosim maps the first node of each list to the vector's top bit
-    wire clk   = in[6];
-    wire rst_n = in[5];
-    wire q1_n  = in[4];
-    wire q2_n  = in[3];
-    wire sclk  = in[2];
-    wire sdata = in[1];
-    wire load  = in[0];
+    wire clk   = in[7];
+    wire rst_n = in[6];
+    wire q1_n  = in[5];
+    wire q2_n  = in[4];
+    wire sclk  = in[3];
+    wire sdata = in[2];
+    wire load  = in[1];
+    wire tp    = in[0];
 
     // q1 and q2 arrive through the kit inverter loads
     channel_logic core (
@@ -25,18 +26,20 @@ module sequencer_cosim (
         .load     (load),
         .q1       (~q1_n),
         .q2       (~q2_n),
-        .timediff (out[25]),
-        .ready    (out[24]),
-        .valid    (out[23]),
-        .cc       (out[22]),
-        .nul      (out[21]),
-        .fb       (out[20]),
-        .shr      (out[19]),
-        .clamp    (out[18]),
-        .clr      (out[17]),
-        .code1    (out[16:9]),
-        .code2    (out[8:1]),
-        .rng      (out[0])
+        .tp       (tp),
+        .timediff (out[26]),
+        .ready    (out[25]),
+        .valid    (out[24]),
+        .cc       (out[23]),
+        .nul      (out[22]),
+        .fb       (out[21]),
+        .shr      (out[20]),
+        .clamp    (out[19]),
+        .clr      (out[18]),
+        .code1    (out[17:10]),
+        .code2    (out[9:2]),
+        .rng      (out[1]),
+        .strobe   (out[0])
     );
 
 endmodule

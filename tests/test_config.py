@@ -17,7 +17,7 @@ REPORT = re.compile(r"(before release|after release): (.*)")
 
 # Every field away from its reset value
 CHANGED = dict(code1=90, code2=201, rng=1, timeout=9, compensate=3, null=2, feedback=5,
-               settle=7, open=2, release=6, arm=3)
+               settle=7, open=2, release=6, arm=3, dead=37, tp=1)
 
 
 def rising_edges(rows):
@@ -28,22 +28,33 @@ def rising_edges(rows):
 # Known answers
 
 def test_reset_word():
-    # 134, 176, 0, 16 above bit 28 make 0x21ac10, and 2 1 4 10 1 11 1 make 0x214a1b1
-    assert config.encode() == 0x21AC10214A1B1
+    # 134, 176, 0, 4 above bit 37 make 0x21ac04, 2 1 4 10 1 11 1 at bits 36:9 make 0x214a1b1,
+    # and dead and tp are 0
+    assert config.encode() == 0x21AC04 << 37 | 0x214A1B1 << 9 == 0x435808429436200
 
 
 def test_range_word():
-    assert config.encode(rng=1) == 0x21AC30214A1B1
+    assert config.encode(rng=1) == 0x435848429436200
 
 
 def test_width_and_ends():
     zeros = {name: 0 for name in config.NAMES}
-    assert config.WIDTH == 50
-    assert config.encode(**{**zeros, "arm": 1}) == 1
-    assert config.encode(**{**zeros, "code1": 0x80}) == 1 << 49
-    assert config.encode(**{**zeros, "timeout": 1}) == 1 << 28
+    assert config.WIDTH == 59
+    assert config.encode(**{**zeros, "tp": 1}) == 1
+    assert config.encode(**{**zeros, "dead": 1}) == 1 << 1
+    assert config.encode(**{**zeros, "dead": 0x80}) == 1 << 8
+    assert config.encode(**{**zeros, "arm": 1}) == 1 << 9
+    assert config.encode(**{**zeros, "code1": 0x80}) == 1 << 58
+    assert config.encode(**{**zeros, "timeout": 1}) == 1 << 37
     assert config.encode(code1=255, code2=255, rng=1, timeout=31, compensate=15, null=15,
-                         feedback=15, settle=15, open=15, release=15, arm=15) == (1 << 50) - 1
+                         feedback=15, settle=15, open=15, release=15, arm=15, dead=255,
+                         tp=1) == (1 << 59) - 1
+
+
+def test_new_fields_reset_values():
+    fields = config.decode(config.encode())
+    assert (fields["timeout"], fields["dead"], fields["tp"]) == (4, 0, 0)
+    assert config.NAMES[-3:] == ("arm", "dead", "tp")
 
 
 def test_decode_inverts_encode():
@@ -74,7 +85,7 @@ def test_field_not_an_integer():
 
 def test_decode_out_of_range():
     with pytest.raises(ValueError):
-        config.decode(1 << 50)
+        config.decode(1 << 59)
 
 
 # Stimulus file
@@ -83,11 +94,12 @@ def test_stimulus_edges():
     word = config.encode(**CHANGED)
     rows = config.read_stimulus(config.stimulus(word))
     edges = rising_edges(rows)
-    assert len(edges) == 50
+    assert len(edges) == 59
     assert [bit for _, bit in edges] == config.bits(word)
     assert config.bits(word)[0] == CHANGED["code1"] >> 7
-    assert [time for time, _ in edges] == [50.0 + 4.0 * index for index in range(50)]
-    assert edges[-1][0] < 250.0
+    assert config.bits(word)[-1] == CHANGED["tp"]
+    assert [time for time, _ in edges] == [50.0 + 4.0 * index for index in range(59)]
+    assert edges[-1][0] == 282.0
 
     # sdata changes 1 ns before a rising edge that takes a new bit, and never closer
     changes = [row[0] for before, row in zip(rows, rows[1:]) if row[2] != before[2]]
@@ -99,10 +111,10 @@ def test_stimulus_edges():
         assert setup >= 1.0 - 1e-9
         previous = bit
 
-    # load rises once, at 270 ns after the last edge, and stays high
+    # load rises once, at 290 ns after the last sclk pulse has ended, and stays high
     loads = [(time, load) for time, _, _, load in rows]
     rise = next(time for time, load in loads if load)
-    assert rise == 270.0 and rise > edges[-1][0]
+    assert rise == 290.0 and rise > edges[-1][0] + 2.0
     assert all(load for time, load in loads if time >= rise)
     assert all(not sclk for time, sclk, _, _ in rows if time >= rise)
 
@@ -110,7 +122,7 @@ def test_stimulus_edges():
 def test_stimulus_reset_word_bits():
     rows = config.read_stimulus(config.stimulus(config.encode()))
     bits = [bit for _, bit in rising_edges(rows)]
-    assert int("".join(map(str, bits)), 2) == 0x21AC10214A1B1
+    assert int("".join(map(str, bits)), 2) == 0x435808429436200
 
 
 @pytest.mark.parametrize("name", ["config_stimulus_columns.txt", "config_stimulus_state.txt",
@@ -177,9 +189,8 @@ def test_stimulus_loads_in_rtl(tmp_path):
 
 
 def test_committed_serial_include_matches_its_generator():
-    from pathlib import Path
     word = config.encode(rng=1)
-    assert Path("benches/serial_high.inc").read_text() == config.include(word)
+    assert (ROOT / "benches" / "serial_high.inc").read_text() == config.include(word)
 
 
 def test_serial_include_clocks_every_bit():
@@ -190,8 +201,16 @@ def test_serial_include_clocks_every_bit():
     assert f"{config.LOAD_RISE:g}n 0" in load
 
 
+@pytest.mark.parametrize("text", [config.include(config.encode(rng=1)),
+                                  (ROOT / "benches" / "serial_idle.inc").read_text()],
+                         ids=["generated", "idle"])
+def test_serial_includes_hold_the_test_pulse_request_idle(text):
+    sources = [line.split() for line in text.splitlines() if "tp_request" in line.split()]
+    assert sources == [["vtp_request", "tp_request", "0", "0"]]
+
+
 def test_register_resets_to_the_codes_of_the_noise_benches():
-    text = Path("benches/codes.inc").read_text()
+    text = (ROOT / "benches" / "codes.inc").read_text()
     codes = dict(re.findall(r"(code[12])=(\d+)", text))
     fields = config.decode(config.encode())
     assert (fields["code1"], fields["code2"]) == (int(codes["code1"]), int(codes["code2"])) == (134, 176)

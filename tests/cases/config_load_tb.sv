@@ -14,6 +14,8 @@ module config_load_tb;
     wire [4:0] timeout;
     wire [3:0] compensate_cycles, null_cycles, feedback_cycles, settle_cycles;
     wire [3:0] open_cycles, release_cycles, arm_cycles;
+    wire [7:0] dead_time;
+    wire tp_enable;
     int restarts = 0;
 
     always #2.5 clk = ~clk;
@@ -26,7 +28,8 @@ module config_load_tb;
         .restart(restart), .code1(code1), .code2(code2), .rng(rng), .timeout(timeout),
         .compensate_cycles(compensate_cycles), .null_cycles(null_cycles),
         .feedback_cycles(feedback_cycles), .settle_cycles(settle_cycles),
-        .open_cycles(open_cycles), .release_cycles(release_cycles), .arm_cycles(arm_cycles)
+        .open_cycles(open_cycles), .release_cycles(release_cycles), .arm_cycles(arm_cycles),
+        .dead_time(dead_time), .tp_enable(tp_enable)
     );
 
     always @(posedge clk)
@@ -35,10 +38,11 @@ module config_load_tb;
 
     task automatic show(string moment);
         $display({"%s: code1=%0d code2=%0d rng=%0d timeout=%0d compensate=%0d null=%0d ",
-                  "feedback=%0d settle=%0d open=%0d release=%0d arm=%0d restarts=%0d"},
+                  "feedback=%0d settle=%0d open=%0d release=%0d arm=%0d dead=%0d tp=%0d ",
+                  "restarts=%0d"},
                  moment, code1, code2, rng, timeout, compensate_cycles, null_cycles,
                  feedback_cycles, settle_cycles, open_cycles, release_cycles, arm_cycles,
-                 restarts);
+                 dead_time, tp_enable, restarts);
     endtask
 
     function automatic logic state(string token);
