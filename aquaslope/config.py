@@ -102,7 +102,7 @@ def stimulus(word):
     return "\n".join(lines) + "\n"
 
 
-def include(word, edge=0.1):
+def include(word, edge=0.1, request_idle=True):
     """Text of a SPICE include that drives sclk, sdata and load from PWL sources through the
     logic's input bridge, and holds the test-pulse request idle, for the channel benches."""
     fields = decode(word)
@@ -117,8 +117,9 @@ def include(word, edge=0.1):
         text = " ".join(f"{time:g}n {'{vdd}' if state else 0}" for time, state in points)
         lines.append(f"vserial_{pin} serial_{pin} 0 pwl({text})")
     lines.append("aserial [serial_sclk serial_sdata serial_load] [seq_d_sclk seq_d_sdata seq_d_load] seq_adc")
-    lines.append("* Test-pulse request held idle")
-    lines.append("vtp_request tp_request 0 0")
+    if request_idle:
+        lines.append("* Test-pulse request held idle")
+        lines.append("vtp_request tp_request 0 0")
     return "\n".join(_wrap(line) for line in lines) + "\n"
 
 
@@ -178,6 +179,8 @@ def main(argv=None):
                             help=f"{field.width} bits, {field.reset} after reset")
     bench = commands.add_parser("include", help="write a SPICE include that loads a word")
     bench.add_argument("out", type=Path)
+    bench.add_argument("--bench-request", action="store_true",
+                       help="leave tp_request to the bench instead of holding it idle")
     for field in FIELDS:
         bench.add_argument(f"--{field.name}", type=integer,
                            help=f"{field.width} bits, {field.reset} after reset")
@@ -190,7 +193,10 @@ def main(argv=None):
         print(f"config: {error}", file=sys.stderr)
         return 2
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(stimulus(word) if args.command == "stimulus" else include(word))
+    if args.command == "stimulus":
+        args.out.write_text(stimulus(word))
+    else:
+        args.out.write_text(include(word, request_idle=not args.bench_request))
     print(f"word {word:#x} written to {args.out}", file=sys.stderr)
     return 0
 

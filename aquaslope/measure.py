@@ -316,6 +316,25 @@ def hit_figures(waves, schedule):
     return figures, notes
 
 
+def pulse_figures(waves, schedule):
+    """TimeDIFF of the last detector hit and of the test pulse after it, the schedule's last
+    entry, and the pulse's difference from the hit in % of the hit's TimeDIFF."""
+    outcomes = count_hits(waves, schedule)
+    figures, notes = _hit_figures(outcomes)
+    if len(outcomes) < 2:
+        raise MeasureError("a test pulse needs a detector hit before it")
+    hit, pulse = outcomes[-2], outcomes[-1]
+    if hit.hit.charge != pulse.hit.charge:
+        raise MeasureError("the test pulse and the hit before it have different charges")
+    if hit.counted and pulse.counted:
+        figures["td_hit_ns"] = hit.timediff * 1e9
+        figures["td_pulse_ns"] = pulse.timediff * 1e9
+        figures["pulse_error_pct"] = 100 * abs(pulse.timediff - hit.timediff) / hit.timediff
+    else:
+        notes.append("pulse_error_pct not printed: the hit or the test pulse did not count")
+    return figures, notes
+
+
 def release_step(waves, schedule):
     """Return the largest move (V) of shaper_diff from its value at a clamp release, over every
     release in the run, and the number of releases judged."""
@@ -474,6 +493,10 @@ def _report(folder, measure, *options):
 
 def report_hit(folder):
     _report(folder, hit_figures)
+
+
+def report_pulse(folder):
+    _report(folder, pulse_figures)
 
 
 def report_tdlow(folder):

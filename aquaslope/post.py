@@ -9,6 +9,7 @@ from pathlib import Path
 BENCHES = {
     "dnl": "aquaslope.dnl",
     "hit": "aquaslope.measure:report_hit",
+    "tpcompare": "aquaslope.measure:report_pulse",
     "tdlow": "aquaslope.measure:report_tdlow",
     "tdhigh": "aquaslope.measure:report_tdhigh",
     "ready": "aquaslope.measure:report_ready",

@@ -554,3 +554,47 @@ def test_post_hit_prints_release_step(tmp_path):
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert "release_step_mv = 7.5" in lines and "release_step_count = 2" in lines
+
+
+# Test pulse against a detector hit
+
+def pulse_run(folder, timediffs, charges=(10, 10, 10)):
+    hits = [((200 + 300 * k) * NS, charge * FC) for k, charge in enumerate(charges)]
+    edges = [events(time, timediff * NS) for (time, _), timediff in zip(hits, timediffs)]
+    write_run(folder, hits, edges, end=hits[-1][0] + 300 * NS)
+
+
+def test_pulse_longer_than_hit(tmp_path, capsys):
+    pulse_run(tmp_path, (2.0, 2.5, 2.75))
+    figures, _ = run_report(tmp_path, measure.report_pulse, capsys)
+    assert figures["td_hit_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["td_pulse_ns"] == pytest.approx(2.75, abs=1e-3)
+    assert figures["pulse_error_pct"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_pulse_shorter_than_hit(tmp_path, capsys):
+    pulse_run(tmp_path, (2.0, 2.5, 2.0))
+    figures, _ = run_report(tmp_path, measure.report_pulse, capsys)
+    assert figures["pulse_error_pct"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_missed_pulse_leaves_error_unprinted(tmp_path, capsys):
+    hits = [((200 + 300 * k) * NS, 10 * FC) for k in range(3)]
+    edges = [events(hits[0][0], 2 * NS), events(hits[1][0], 2.5 * NS), {}]
+    write_run(tmp_path, hits, edges, end=hits[-1][0] + 300 * NS)
+    figures, notes = run_report(tmp_path, measure.report_pulse, capsys)
+    assert "pulse_error_pct" not in figures
+    assert "did not count" in notes
+
+
+def test_pulse_of_another_charge_fails(tmp_path, capsys):
+    pulse_run(tmp_path, (2.0, 2.5, 2.5), charges=(10, 10, 20))
+    with pytest.raises(MeasureError, match="different charges"):
+        measure.report_pulse(tmp_path)
+
+
+def test_pulse_garbled_schedule_fails(tmp_path):
+    pulse_run(tmp_path, (2.0, 2.5, 2.5))
+    (tmp_path / "schedule.txt").write_text("vdd 1.2\nhit 2e-7 1x-14\n")
+    with pytest.raises(MeasureError):
+        measure.report_pulse(tmp_path)
