@@ -40,6 +40,7 @@ Pin            Direction  Function
 =============  =========  =============================================================
 ``in``         input      detector, DC-coupled, 20 pF behind 50 ohm
 ``dummy``      input      matching dummy, 20 pF behind 50 ohm
+``vcal``       input      test-pulse level, 40 mV to 1 V for 4 to 100 fC
 ``vdd``        supply     1.08 to 1.32 V
 ``vss``        supply     ground
 ``clk``        input      200 MHz channel clock
@@ -54,8 +55,8 @@ Pin            Direction  Function
 ``strobe``     output     test-pulse edge, high from an accepted request to the next feedback phase
 =============  =========  =============================================================
 
-The analog channel (``spice/channel.spice``) has the switch controls, the threshold codes and
-the range bit as pins as well, and the logic (``rtl/channel_logic.sv``) drives them.
+The analog channel (``spice/channel.spice``) has the switch controls, the threshold codes, the
+range bit and ``strobe`` as pins as well, and the logic (``rtl/channel_logic.sv``) drives them.
 
 Configuration register
 ----------------------
@@ -418,6 +419,11 @@ DNL at ss_cold           some mismatch samples reach a sweep point only through 
                          transient fallback, after four sweep schemes
 Settle-edge overshoot    the first peak after the null opens is 36 to 67% of the stored
                          offset, against a 20% design aim
+Unmatched detector       with 15 or 25 pF against the 20 pF dummy the release step is 7.9
+                         and 7.3 mV at tt against 3 mV (Tube signals, below)
+Test-pulse calibration   the fit of each range from the channel's own test pulses is not
+                         built yet
+First hit                about 7% short at 4 fC after power-up or a load
 =======================  ==============================================================
 
 The first hit after power-up or a load gives a TimeDIFF about 8% short at 20 fC in the high

@@ -13,7 +13,9 @@ the second revision (folded OTA, switched reset compensation, bias, threshold ru
 written down, before any of it was simulated, and E1 to E9 from the review of that revision as
 it now stands in the channel architecture note. F1 to F6 are from the review of the
 configuration register and its serial interface (Configuration register and serial interface),
-which worked cycle-level cases in Icarus. Figures in the table are schematic, from
+which worked cycle-level cases in Icarus. R20 to R24 are from the review of the released channel on
+a real tube's signals and supply, and T1 to T9 from the review of the change written for them
+(Channel architecture, Tube signals and in-situ calibration), by arithmetic on the change alone. Figures in the table are schematic, from
 `signoff sim` runs of the named bench on the commit that adds them, unless a row says otherwise.
 
 .. list-table::
@@ -282,3 +284,91 @@ which worked cycle-level cases in Icarus. Figures in the table are schematic, fr
      - minor
      - The reset test uses a reduction XOR instead.
      - ``logic`` (``unknowns``).
+   * - R20
+     - A detector of 15 or 25 pF against the 20 pF dummy turns the common-mode charge on the
+       inputs at ``open`` into a release step (first 4 fC hit 5.14 and 12.82 ns against
+       6.86 ns, ``release_step_mv`` 7.9 and 7.3 mV at tt).
+     - blocking
+     - Open. Two cancellations at the inputs were tried and missed the 3 mV budget (Design
+       failures, Release step with a detector unlike its dummy). The cause, the output's
+       common-mode step, needs one output common mode in both states and a redrawn core.
+     - ``hit`` with ``--at cdet=15p,25p`` (recorded runs), and the pending list.
+   * - R21
+     - A dead time with a reset value above about four cycles breaks the ``ready`` row.
+     - blocking
+     - The dead time resets to 0, and a refresh, a restart or the power-on reset never runs it.
+     - ``ready`` at every corner with the reset values, and the logic bench's dead-time cases.
+   * - R22
+     - No window or dead time removes the tail's effect on a later small hit.
+     - major
+     - The tail targets are zero false valid hits at the top of each range under a stated tube
+       setting, and the recovery of a later hit is a reported curve.
+     - The ``tail`` benches and the recovery runs (Tube signals).
+   * - R23
+     - A strobe that falls while armed leaves its charge on the input, and the MIM's spread
+       is a scale for the whole die.
+     - major
+     - The sequencer owns ``strobe``: raised only when armed with no hit in flight, lowered only
+       on entering feedback. Calibration errors are stated in units of C_inj times ``vcal``.
+     - The logic bench's strobe cases and ``tpcompare``.
+   * - R24
+     - 10 mV of supply ripple moved TimeDIFF by about 6%, and the path was unknown.
+     - major
+     - The path is found by rippling each block's supply in turn (Supply rejection).
+     - ``supplypath`` and the ``make supply`` runs.
+   * - T1
+     - The ion tail after an over-range hit still ramps the comparator input through both
+       thresholds within the 4-cycle window after each re-arm.
+     - blocking
+     - A dead time in the tube setting, sized from the ``tail`` runs at every corner. A hit
+       above the range is stated as a limit.
+     - The ``tail`` benches at every corner.
+   * - T2
+     - A test charge delivered through a bare switch arrives in well under 1 ns, faster than a
+       detector pulse, so a curve taken with test pulses reads tube hits low.
+     - blocking
+     - The injection plate is driven through 30 kOhm, a 3 ns time constant with 100 fF.
+     - ``tpcompare`` at tt: the test pulse against a detector hit of 10 fC.
+   * - T3
+     - A test pulse below THR1 makes no hit, so ``strobe`` stays high until the refresh, later
+       requests are dropped and a change of ``vcal`` reaches the armed input.
+     - major
+     - Open. The proposed fix is a reset when no q1 follows ``strobe`` within the window plus
+       two cycles. Until then ``vcal`` must not change while ``strobe`` is high.
+     - None yet (pending list).
+   * - T4
+     - With 15 or 25 pF the release transient can trip q1 on the channel's own re-arm.
+     - major
+     - Part of R20.
+     - As R20.
+   * - T5
+     - The table of window bounds in the configuration note mixed the clean and the late
+       synchroniser cases.
+     - minor
+     - The rule (valid while TimeDIFF is at most (N + 1) x 5 ns less the phase of q1) is kept,
+       and the logic bench checks both sides of it at ten phases.
+     - ``logic``.
+   * - T6
+     - ``ready`` after a hit depends on the window, because the reset starts when the
+       measurement ends.
+     - minor
+     - The reset starts on synchronised q2, so the window sets ``ready`` only for a hit that
+       times out. ``ready`` stays 178 ns plus the dead time.
+     - ``ready``.
+   * - T7
+     - A request during the reset or the dead time is dropped without a record.
+     - minor
+     - A request counts only when the channel is armed, as the configuration note says. The host
+       waits for ``ready``.
+     - The logic bench's dropped-request cases.
+   * - T8
+     - The dead-time section of the change was cut off.
+     - minor
+     - The configuration note gives the field, its unit and which resets run it.
+     - ``logic``.
+   * - T9
+     - The MIM's absolute spread (0.9 to 1.1) is larger than the 8% calibration target.
+     - minor
+     - The datasheet gives it as a separate line, and calibration errors are in units of
+       C_inj times ``vcal``.
+     - The datasheet.
