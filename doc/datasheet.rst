@@ -356,6 +356,44 @@ reset, and its TimeDIFF is shorter than later hits'. At 20 fC in the high range 
 power-up, against 1.964 ns for the hit after the next reset in the run above. Calibration data
 should skip it.
 
+Tube signals and test pulses
+----------------------------
+
+Each channel is calibrated on the chip with its own test pulses. A 100 fF cap_cmim on the
+detector input, driven through 12 kOhm, moves from vss to ``vcal`` while ``strobe`` is high and
+injects C_inj times ``vcal``. An equal capacitor sits on the dummy input. The procedure is:
+
+1. Set the ``tp`` bit and the range, and keep ``load`` low.
+2. Set ``vcal`` while ``strobe`` is low, wait for ``ready``, and raise ``tp``.
+3. Read the TimeDIFF when ``valid`` rises. ``strobe`` falls in the next reset's feedback phase,
+   and the next request may come once ``ready`` is high again.
+4. Repeat over at least six levels a range and fit the calibration curve (Calibration, above) in
+   units of C_inj times ``vcal``.
+
+A request is taken only while the channel is armed with no hit in flight, and is otherwise
+dropped. ``vcal`` must not change while ``strobe`` is high, and a level below THR1 makes no hit,
+so ``strobe`` then stays high until the refresh reset (an open item). C_inj carries the MIM's
+corner spread of 0.9 to 1.1, a scale for the whole die that the ratio to Cf does not see, so
+absolute charge needs one external reference charge a die.
+
+==============================================  =========  =========  =========
+TimeDIFF at 10 fC, low range (``tpcompare``)    tt         ss_cold    ff_hot
+==============================================  =========  =========  =========
+detector hit, ns (X)                            2.175      2.329      2.054
+test pulse of 100 fF times 0.1 V, ns (X)        2.162      2.152      2.238
+==============================================  =========  =========  =========
+
+These come from ``signoff sim`` of ``tpcompare`` on commit 82ae99c (OTA extracted, other blocks schematic). At tt the
+test pulse is within 0.57% of the hit. At ss_cold and ff_hot the capacitor's corner (wcs and bcs)
+moves the test charge by about 10% against the bench's fixed 10 fC, which is the scale above.
+
+TimeDIFF depends on the detector's capacitance, which is why the curve is taken on the chip.
+With detector and dummy both at 15, 20 and 25 pF the second 4 fC hit gave 6.81, 7.37 and
+7.97 ns (commit 5f7eb6b, tt). With the detector alone at 15 or 25 pF against the 20 pF dummy the
+common-mode charge at the release becomes a step that is still moving when the clamps open
+(7.9 and 7.3 mV at tt against a 3 mV budget), and the first 4 fC hit gave 5.14 and 12.82 ns
+against 6.86 ns (``hit`` with ``--at cdet=15p,25p``, commit c0dd24a). That case is open.
+
 Reset timing
 ------------
 
