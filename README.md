@@ -91,6 +91,20 @@ not met, and parts not built yet, are listed with their reasons in `signoff/pend
 outside CI (each block's bench at the crossing corners, a 30-sample `hit` run, `dnl` at ss_cold)
 are recorded in Crossing-corner runs.
 
+### Tube signals and test pulses
+
+The configuration register holds a dead time after each measurement (reset value 0) and a test-pulse
+enable, and the valid window resets to 4 cycles, which passes every TimeDIFF up to 20 ns and none
+from 30 ns, against 11.8 ns at the slowest crossing. A 100 fF injection capacitor on each CSA input
+(`spice/testpulse.spice`) is driven from `vcal` while the sequencer's `strobe` is high; the
+sequencer raises `strobe` only while the channel is armed with no hit in flight and lowers it in
+the next reset's feedback phase. At tt a 10 fC test pulse gives a TimeDIFF within 0.57% of a 10 fC
+detector hit (`tpcompare`, schematic blocks with the OTA extracted, `signoff sim` on commit
+82ae99c), which the `testpulse_agreement` row holds to 2%. A detector of 15 or 25 pF against the
+20 pF dummy still leaves a release step of 7 to 8 mV at tt, over the 3 mV budget; that, the
+test-pulse calibration fit and the first hit after power-up are open and listed in
+`signoff/pending`.
+
 ### Threshold codes
 
 The channel benches use codes 134 (THR1, 33.5 mV at 1.2 V) and 176 (THR2, 44 mV); the thresholds
@@ -151,7 +165,7 @@ sign-off run's folder (by default `build/signoff/aquaslope`).
 
 | Path | Content |
 |---|---|
-| `spice/` | one subcircuit a block: `ota`, `ota_shaper`, `csa`, `shaper`, `comparator`, `dac`, `bias`, `channel` |
+| `spice/` | one subcircuit a block: `ota`, `ota_shaper`, `csa`, `testpulse`, `shaper`, `comparator`, `dac`, `bias`, `channel` |
 | `rtl/` | the channel logic: configuration register, sequencer, their top and its d_cosim wrapper; `files.f` lists them |
 | `tb/` | the channel logic's self-checking Icarus testbench |
 | `benches/` | ngspice decks, one a bench, the model's block decks, the shared channel, sequencer and serial-load fragments, and the bench lists of the sign-off and crossing configurations |
