@@ -432,6 +432,79 @@ def startup_figures(waves, schedule):
     return figures, notes
 
 
+def tail_figures(waves, schedule):
+    """The tube hit's own measurement and the valid hits that its tail made after it."""
+    hit = _only_hit(schedule, "tail")
+    time = waves.time
+    level = schedule.vdd / 2
+    signals = {name: waves.column(name) for name in LOGIC_SIGNALS}
+    ready = signals["ready"]
+    if not time[0] <= hit.time < time[-1]:
+        raise MeasureError(f"the tube hit at {hit.time * 1e9:.3f} ns lies outside the waveforms")
+    notes = []
+
+    # The tube's own measurement ends at the first re-arm after ready drops. Every valid edge
+    # after that re-arm belongs to a hit that no leading edge made.
+    outcome = Outcome(1, hit)
+    if value_at(time, ready, hit.time) < level:
+        outcome.reason = "ready was low at the tube hit"
+        end = hit.time
+    else:
+        drop = first_crossing(time, ready, level, rising=False, start=hit.time)
+        if drop is None:
+            outcome.reason = "ready never dropped after the tube hit"
+            end = time[-1]
+        else:
+            end = first_crossing(time, ready, level, start=drop)
+            if end is None:
+                raise MeasureError(f"ready dropped {(drop - hit.time) * 1e9:.1f} ns after the tube "
+                                   "hit and did not rise again, so the tail was never armed")
+            outcome.reason = _judge(outcome, time, signals, hit.time, end, level)
+    if not outcome.counted:
+        notes.append(f"tube hit not counted: {outcome.reason}")
+
+    false_hits = crossings(time, signals["valid"], level, start=end)
+    for number, edge in enumerate(false_hits, 1):
+        notes.append(f"false hit {number}: valid at {(edge - hit.time) * 1e6:.3f} us after the "
+                     f"tube hit{_pulse_note(time, signals['timediff'], level, end, edge)}")
+
+    figures = {"tube_hits": int(outcome.counted), "false_hits": len(false_hits)}
+    if outcome.counted:
+        figures["tube_td_ns"] = outcome.timediff * 1e9
+    return figures, notes
+
+
+def _pulse_note(time, timediff, level, start, edge):
+    """Width of the last timediff pulse that ended before a valid edge, for the notes."""
+    falls = crossings(time, timediff, level, False, start, edge)
+    rises = [when for when in crossings(time, timediff, level, True, start, edge)
+             if falls and when < falls[-1]]
+    if not rises:
+        return ""
+    return f", TimeDIFF {(falls[-1] - rises[-1]) * 1e9:.2f} ns"
+
+
+def recovery_figures(waves, schedule):
+    """TimeDIFF of a probe hit on a tube's tail against the same charge before the tube hit."""
+    if len(schedule.hits) != 3:
+        raise MeasureError(f"the recovery bench expects a reference, a tube and a probe hit, "
+                           f"schedule.txt lists {len(schedule.hits)}")
+    reference, _, probe = schedule.hits
+    if reference.charge != probe.charge:
+        raise MeasureError(f"the reference hit ({reference.charge * 1e15:g} fC) and the probe hit "
+                           f"({probe.charge * 1e15:g} fC) differ in charge")
+    outcomes = count_hits(waves, schedule)
+    figures, notes = _hit_figures(outcomes)
+    first, _, last = outcomes
+    if first.counted and last.counted:
+        figures["td_reference_ns"] = first.timediff * 1e9
+        figures["td_probe_ns"] = last.timediff * 1e9
+        figures["td_error_pct"] = 100 * (last.timediff / first.timediff - 1)
+    else:
+        notes.append("td_error_pct not printed: the reference or the probe hit did not count")
+    return figures, notes
+
+
 # TimeDIFF-referred noise
 
 def timediff_noise(slope1, slope2, noise, dtd_dq, correlation=0.0):
@@ -490,3 +563,11 @@ def report_ready(folder):
 
 def report_startup(folder):
     _report(folder, startup_figures)
+
+
+def report_tail(folder):
+    _report(folder, tail_figures)
+
+
+def report_recovery(folder):
+    _report(folder, recovery_figures)

@@ -13,6 +13,10 @@ BENCHES = {
     "tdhigh": "aquaslope.measure:report_tdhigh",
     "ready": "aquaslope.measure:report_ready",
     "startup": "aquaslope.measure:report_startup",
+    "tail": "aquaslope.measure:report_tail",
+    "tail_high": "aquaslope.measure:report_tail",
+    "tail_recovery": "aquaslope.measure:report_recovery",
+    "tail_recovery_high": "aquaslope.measure:report_recovery",
 }
 
 

@@ -449,6 +449,139 @@ def test_startup_ratio_unprinted_without_hit(tmp_path, capsys):
     assert "did not count" in notes
 
 
+# Tube tail
+
+def tail_run(folder, waves, schedule="tail_schedule.txt"):
+    """Copy a tail case into a run folder; the tube hit is at 100 ns and ready rises at 50 ns."""
+    (folder / "waves.txt").write_text((CASES / waves).read_text())
+    (folder / "schedule.txt").write_text((CASES / schedule).read_text())
+
+
+def false_hit_widths(notes):
+    return [float(line.split("TimeDIFF ")[1].split()[0])
+            for line in notes.splitlines() if line.startswith("false hit")]
+
+
+def test_tail_without_false_hits(tmp_path, capsys):
+    tail_run(tmp_path, "tail_waves_clean.txt")
+    figures, notes = run_report(tmp_path, measure.report_tail, capsys)
+    assert figures["tube_hits"] == 1 and figures["false_hits"] == 0
+    assert figures["tube_td_ns"] == pytest.approx(1.0, abs=1e-3)
+    assert notes == ""
+
+
+@pytest.mark.parametrize("waves, widths", [
+    ("tail_waves_two_false.txt", [5.0, 20.0]),
+    ("tail_waves_false_late_first.txt", [20.0, 5.0]),
+])
+def test_two_false_hits_in_either_order(tmp_path, capsys, waves, widths):
+    tail_run(tmp_path, waves)
+    figures, notes = run_report(tmp_path, measure.report_tail, capsys)
+    assert figures["tube_hits"] == 1 and figures["false_hits"] == 2
+    assert figures["tube_td_ns"] == pytest.approx(1.0, abs=1e-3)
+    assert false_hit_widths(notes) == pytest.approx(widths, abs=1e-3)
+
+
+def test_tube_hit_with_swapped_edges_is_missed(tmp_path, capsys):
+    tail_run(tmp_path, "tail_waves_swapped.txt")
+    figures, notes = run_report(tmp_path, measure.report_tail, capsys)
+    assert figures == {"tube_hits": 0, "false_hits": 1}
+    assert "q2 rose before q1" in notes
+
+
+def test_valid_after_the_rearm_is_false(tmp_path, capsys):
+    # Same tube hit as the clean case, but valid rises 1 ns after ready instead of before it
+    tail_run(tmp_path, "tail_waves_valid_after_rearm.txt")
+    figures, notes = run_report(tmp_path, measure.report_tail, capsys)
+    assert figures == {"tube_hits": 0, "false_hits": 1}
+    assert "valid stayed low" in notes
+
+
+def test_tube_hit_before_ready_is_missed(tmp_path, capsys):
+    tail_run(tmp_path, "tail_waves_not_ready.txt")
+    figures, notes = run_report(tmp_path, measure.report_tail, capsys)
+    assert figures == {"tube_hits": 0, "false_hits": 1}
+    assert "ready was low" in notes
+    assert false_hit_widths(notes) == pytest.approx([5.0], abs=1e-3)
+
+
+def test_tail_without_rearm_raises(tmp_path, capsys):
+    tail_run(tmp_path, "tail_waves_no_rearm.txt")
+    with pytest.raises(MeasureError, match="never armed"):
+        measure.report_tail(tmp_path)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("waves, schedule, match", [
+    ("tail_waves_garbled.txt", "tail_schedule.txt", "line 31: '0,00000000E\\+00' is not a number"),
+    ("tail_waves_no_valid.txt", "tail_schedule.txt", "v\\(valid\\)"),
+    ("tail_waves_clean.txt", "tail_schedule_two_hits.txt", "expects one hit"),
+])
+def test_bad_tail_inputs_raise(tmp_path, capsys, waves, schedule, match):
+    tail_run(tmp_path, waves, schedule)
+    with pytest.raises(MeasureError, match=match):
+        measure.report_tail(tmp_path)
+    assert capsys.readouterr().out == ""
+
+
+def test_tail_hit_outside_waves_raises(tmp_path):
+    tail_run(tmp_path, "tail_waves_clean.txt")
+    (tmp_path / "schedule.txt").write_text("vdd 1.2\nhit 2e-6 40e-15\n")
+    with pytest.raises(MeasureError, match="outside the waveforms"):
+        measure.report_tail(tmp_path)
+
+
+def test_post_tail_without_waves_fails(tmp_path):
+    (tmp_path / "schedule.txt").write_text((CASES / "tail_schedule.txt").read_text())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    for bench in ("tail", "tail_high"):
+        result = subprocess.run([sys.executable, "-m", "aquaslope.post", bench], cwd=ROOT,
+                                env=environment, capture_output=True, text=True)
+        assert result.returncode != 0 and result.stdout == ""
+        assert "waves.txt" in result.stderr
+
+
+# Probe hit on the tail
+
+def recovery_run(folder, reference_td, probe_td, probe_charge=4 * FC):
+    hits = [(200 * NS, 4 * FC), (500 * NS, 40 * FC), (1500 * NS, probe_charge)]
+    edges = [events(200 * NS, reference_td), events(500 * NS, 1 * NS), events(1500 * NS, probe_td)]
+    write_run(folder, hits, edges, end=1800 * NS)
+
+
+@pytest.mark.parametrize("reference, probe, error", [(6.0, 6.6, 10.0), (6.6, 6.0, -100 / 11)])
+def test_probe_error_against_reference(tmp_path, capsys, reference, probe, error):
+    recovery_run(tmp_path, reference * NS, probe * NS)
+    figures, _ = run_report(tmp_path, measure.report_recovery, capsys)
+    assert figures["hits"] == 3
+    assert figures["td_reference_ns"] == pytest.approx(reference, abs=1e-3)
+    assert figures["td_probe_ns"] == pytest.approx(probe, abs=1e-3)
+    assert figures["td_error_pct"] == pytest.approx(error, abs=0.02)
+
+
+def test_probe_during_dead_time_leaves_error_unprinted(tmp_path, capsys):
+    hits = [(200 * NS, 4 * FC), (500 * NS, 40 * FC), (600 * NS, 4 * FC)]
+    tube = events(500 * NS, 1 * NS)
+    tube["ready"][1] = 900 * NS
+    write_run(tmp_path, hits, [events(200 * NS, 6 * NS), tube], end=1200 * NS)
+    figures, notes = run_report(tmp_path, measure.report_recovery, capsys)
+    assert figures["hits"] == 1 and "td_error_pct" not in figures
+    assert "hit 3" in notes and "ready was low" in notes
+
+
+def test_probe_of_another_charge_raises(tmp_path, capsys):
+    recovery_run(tmp_path, 6 * NS, 6 * NS, probe_charge=10 * FC)
+    with pytest.raises(MeasureError, match="differ in charge"):
+        measure.report_recovery(tmp_path)
+    assert capsys.readouterr().out == ""
+
+
+def test_recovery_with_two_hits_raises(tmp_path):
+    tail_run(tmp_path, "tail_waves_clean.txt", "tail_schedule_two_hits.txt")
+    with pytest.raises(MeasureError, match="reference, a tube and a probe"):
+        measure.report_recovery(tmp_path)
+
+
 # TimeDIFF-referred noise
 
 def test_baseline_shift_on_exponential_edge():
