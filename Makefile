@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # synthesisable logic, top last
 RTL := $(shell cat rtl/files.f)
 
-.PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings headroom flow plots clean
+.PHONY: all setup rtl gmid sizing layout layout-picture hit test check crossings headroom tail-recovery flow plots clean
 
 all: rtl gmid
 
@@ -68,6 +68,15 @@ crossings: setup rtl layout
 # device headroom of the OTA on its schematic at the sign-off corners
 headroom: setup
 	$(SIGNOFF) sim benches/design.toml headroom --schematic --corner tt,ss_cold,ff_hot
+
+# lowest charge of each range 1, 2 and 5 us into a tube's tail, and a 100 fC tube hit in the
+# low range, under the tube setting and outside CI
+TAIL_CORNERS ?= tt
+tail-recovery: setup rtl layout
+	$(SIGNOFF) sim signoff/aquaslope.toml tail_recovery tail_recovery_high --corner $(TAIL_CORNERS) \
+		--at probe_delay=1u,2u,5u -j 2 --out build/tail-recovery
+	$(SIGNOFF) sim signoff/aquaslope.toml tail --corner $(TAIL_CORNERS) --samples 0 \
+		--at tube_q=100f -j 2 --out build/tail-overload
 
 # datasheet plots from a whole sign-off run
 RUN ?= build/signoff/aquaslope
