@@ -471,6 +471,16 @@ def tail_figures(waves, schedule):
     figures = {"tube_hits": int(outcome.counted), "false_hits": len(false_hits)}
     if outcome.counted:
         figures["tube_td_ns"] = outcome.timediff * 1e9
+
+    # q1 to q2 on the first trip after the re-arm, valid or not, as the margin to the window
+    rise1 = first_crossing(time, signals["q1"], level, start=end)
+    rearm = None if rise1 is None else first_crossing(time, ready, level, start=rise1)
+    rise2 = None if rise1 is None else first_crossing(time, signals["q2"], level, start=rise1,
+                                                      stop=math.inf if rearm is None else rearm)
+    if rise2 is None:
+        notes.append("tail_td_ns not printed: no q1 and q2 after the tube's re-arm")
+    else:
+        figures["tail_td_ns"] = (rise2 - rise1) * 1e9
     return figures, notes
 
 

@@ -467,7 +467,17 @@ def test_tail_without_false_hits(tmp_path, capsys):
     figures, notes = run_report(tmp_path, measure.report_tail, capsys)
     assert figures["tube_hits"] == 1 and figures["false_hits"] == 0
     assert figures["tube_td_ns"] == pytest.approx(1.0, abs=1e-3)
-    assert notes == ""
+    assert "tail_td_ns" not in figures
+    assert "false hit" not in notes and "tail_td_ns not printed" in notes
+
+
+def test_slow_trip_after_the_rearm_is_no_false_hit(tmp_path, capsys):
+    # q1 at 400 ns, the timeout drops ready at 422 ns, and q2 follows at 427 ns
+    tail_run(tmp_path, "tail_waves_timeout.txt")
+    figures, notes = run_report(tmp_path, measure.report_tail, capsys)
+    assert figures["tube_hits"] == 1 and figures["false_hits"] == 0
+    assert figures["tail_td_ns"] == pytest.approx(27.0, abs=1e-3)
+    assert "false hit" not in notes
 
 
 @pytest.mark.parametrize("waves, widths", [
@@ -479,13 +489,14 @@ def test_two_false_hits_in_either_order(tmp_path, capsys, waves, widths):
     figures, notes = run_report(tmp_path, measure.report_tail, capsys)
     assert figures["tube_hits"] == 1 and figures["false_hits"] == 2
     assert figures["tube_td_ns"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["tail_td_ns"] == pytest.approx(widths[0], abs=1e-3)
     assert false_hit_widths(notes) == pytest.approx(widths, abs=1e-3)
 
 
 def test_tube_hit_with_swapped_edges_is_missed(tmp_path, capsys):
     tail_run(tmp_path, "tail_waves_swapped.txt")
     figures, notes = run_report(tmp_path, measure.report_tail, capsys)
-    assert figures == {"tube_hits": 0, "false_hits": 1}
+    assert figures == {"tube_hits": 0, "false_hits": 1, "tail_td_ns": pytest.approx(5.0, abs=1e-3)}
     assert "q2 rose before q1" in notes
 
 
@@ -500,7 +511,7 @@ def test_valid_after_the_rearm_is_false(tmp_path, capsys):
 def test_tube_hit_before_ready_is_missed(tmp_path, capsys):
     tail_run(tmp_path, "tail_waves_not_ready.txt")
     figures, notes = run_report(tmp_path, measure.report_tail, capsys)
-    assert figures == {"tube_hits": 0, "false_hits": 1}
+    assert figures == {"tube_hits": 0, "false_hits": 1, "tail_td_ns": pytest.approx(5.0, abs=1e-3)}
     assert "ready was low" in notes
     assert false_hit_widths(notes) == pytest.approx([5.0], abs=1e-3)
 
