@@ -387,6 +387,20 @@ These come from ``signoff sim`` of ``tpcompare`` on commit 82ae99c (OTA extracte
 test pulse is within 0.57% of the hit. At ss_cold and ff_hot the capacitor's corner (wcs and bcs)
 moves the test charge by about 10% against the bench's fixed 10 fC, which is the scale above.
 
+A drift tube's current goes on after the leading edge as roughly i0/(1 + t/t0), and after each
+re-arm the CSA integrates what is left. The ``tail`` benches drive the detector with t0 = 5 ns for
+3 us after a hit at the top of each range (40 fC low, 100 fC high, i0 set so that the first 20 ns
+hold that charge). With the reset values (no dead time, 4-cycle window) the tail gave 3 to 4
+false valid hits at every corner in both ranges, and with a dead time of 560 ns one at ss_cold in
+the low range. From 600 ns on it gave none at tt, ss_cold and ff_hot in both ranges (``signoff
+sim`` of ``tail`` and ``tail_high`` with the dead time swept, OTA extracted, other blocks
+schematic). The tube setting is therefore a dead time of 800 ns (``dead`` = 20), 200 ns over the
+last clean step, with the 4-cycle window, and ``tail_low`` and ``tail_high`` hold it to no false
+hit at every corner in CI. ``ready`` after a hit is then 178 ns plus the dead time, 978 ns. For
+hits arriving at random, a channel is armed for a fraction 1/(1 + rate times 978 ns) of them:
+91% at 100 kHz and 51% at 1 MHz a channel. A later small hit riding on the tail sees the tail's
+slope on its edge; the recovery curve of ``make tail-recovery`` is not recorded yet.
+
 TimeDIFF depends on the detector's capacitance, which is why the curve is taken on the chip.
 With detector and dummy both at 15, 20 and 25 pF the second 4 fC hit gave 6.81, 7.37 and
 7.97 ns (commit 5f7eb6b, tt). With the detector alone at 15 or 25 pF against the 20 pF dummy the

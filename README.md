@@ -100,7 +100,8 @@ from 30 ns, against 11.8 ns at the slowest crossing. A 100 fF injection capacito
 sequencer raises `strobe` only while the channel is armed with no hit in flight and lowers it in
 the next reset's feedback phase. At tt a 10 fC test pulse gives a TimeDIFF within 0.57% of a 10 fC
 detector hit (`tpcompare`, schematic blocks with the OTA extracted, `signoff sim` on commit
-82ae99c), which the `testpulse_agreement` row holds to 2%. A detector of 15 or 25 pF against the
+82ae99c), which the `testpulse_agreement` row holds to 2%. Under the tube setting (800 ns dead time, 4-cycle window) 3 us of a tube's ion tail after a hit at
+the top of either range gives no false valid hit at any corner (`tail`, `tail_high`). A detector of 15 or 25 pF against the
 20 pF dummy still leaves a release step of 7 to 8 mV at tt, over the 3 mV budget; that, the
 test-pulse calibration fit and the first hit after power-up are open and listed in
 `signoff/pending`.
